@@ -1,0 +1,75 @@
+Design failures
+===============
+
+Each entry is a failure met while building the first cut, with its cause and the fix that was kept.
+
+Bias
+----
+
+- **Long pfet fatal at ss.** A pfet_01v8 of 0.42/20 um in the start-up pull-up stopped ngspice at the ss
+  corner (BSIM "Pclm not positive"). Fix: three 0.42/8 devices in series.
+- **Dead bias faked by uic.** A ``tran uic`` after a ``.nodeset`` operating point started from the nodeset
+  voltages and not from 0 V, so the start-up bench showed a dead bias that was not there. Fix: no uic; the
+  supply ramp's 0 V at 0 s sets the start.
+- **Start-up released too early at ss_cold.** A pull-up gated by the NMOS cascode bias turned off before the
+  loop conducted, so the bias started slowly or not at all. Fix: an always-on weak pull-up on the start-up node.
+- **Start-up blind behind the cascode.** With M1 behind its cascode, its gate node floated high while the
+  cascode was off, and a start-up that sensed only that node stayed off. Fix: a second series device gated by
+  the cascode bias.
+- **Slow state at ss_cold.** Start-up current injected from the PMOS gate into the NMOS gate left a slow
+  state of 5.7 to 12.6 us. Fix: the start-up pulls the PMOS gate and the PMOS cascode bias low instead.
+- **Line sensitivity 4.8 to 6.6 %/V.** Only 0.10 to 0.13 V was left across the PMOS mirror. Fix: a longer
+  cascode-bias diode (1/2.5), which leaves 0.17 to 0.26 V.
+- **Ringing settle time.** Trapezoidal integration rang by about 2% between points on the load current, so
+  settle_us read 40 us at tt under signoff's settings. Fix: ``method=gear`` in the start-up bench.
+
+Transconductor and array
+------------------------
+
+- **Plain pfet folding sources starved.** At 5 uA a 4/2 pfet_01v8 unit needed 1.34 V of gate drive at tt, so
+  the folding bias fell to 0.27 V. Fix: pfet_01v8_lvt units of 40/2.
+- **Tail out of saturation.** A 4/8 tail unit had 0.25 V of vdsat against 0.15 V of room at ss_cold. Fix:
+  80/4 units in weak inversion (vdsat near 0.08 V).
+- **Cascode bias too low.** With 20/2 cascodes the cascode-bias pin fell to 0.19 V at ss_cold. Fix: 160/0.5
+  cascodes, which hold it at 0.30 V.
+- **No model bin.** A 15/80 diode gave "could not find a valid modelname" (no bin at L = 80 um). Fix: the
+  array unit of 1.5/8 with mult = 40.
+
+Comparator
+----------
+
+- **Decision followed the previous one.** With the StrongARM outputs on the top NMOS of the NAND latch, a
+  1 mV input decided as the cycle before, because the NAND's load depended on q. Fix: the outputs drive the
+  bottom NMOS of each NAND.
+- **Offset of 4.4 mV sigma.** The 1/0.15 latch NMOS carries about 20 mV of threshold mismatch in the kit,
+  which reached the input. Fix: a 2/0.5 latch pair and a weak tail, so the input pair integrates longer.
+- **Wrong decisions from the simulator.** With the default reltol and trtol, 1 mV decisions came out wrong
+  and trip tests showed a false 0.6 to 0.8 mV offset with 1.3 mV of hysteresis. Fix: trtol = 1 wherever a
+  bench judges a small decision (checked against a 20 ps step, within 0.05 mV).
+- **First decision wrong.** The SR latch leaves the operating point metastable. Fix: the comparator bench
+  starts its sequence with a 500 mV decision.
+
+Converter bench
+---------------
+
+- **Trim search ran the wrong way.** The first converter run ended its trim search at codes 20 and 20 with
+  14 mV left, and the boundary errors followed a 5 deg sine, the mark of an I and Q offset. The comparators
+  decided 1.5 mV the wrong way under the default trtol of 7. Fix: the static runs use trtol = 1; the search
+  then ends at 16 and 15 with 0.7 mV left, and the worst boundary error falls from 5.0 to 0.43 deg.
+
+- **Inputs jumped at 0 s.** ngspice takes a source's DC value for the operating point, not its waveform's
+  value at 0 s, so a static input set only through the SIN offset stepped from 0 V at the start of every run.
+  Fix: the bench sets the DC value and the waveform together, for the inputs and for the supply ripple.
+- **Slow operating points.** Every static run fell back to gmin stepping (about 2,300 iterations, 10 s) once
+  the trim codes differed from those of the nodesets. Fix: after the trim search the circuit is loaded again
+  with the operating point of the final codes as nodesets, and the bench checks that the reload keeps the
+  mismatch draw.
+- **KLU and nodesets.** KLU refused a nodeset on nodes that only voltage sources touch ("KLU mode cannot
+  create a new element"), and the operating point then failed. Fix: no nodesets on the bench's source nodes.
+- **Device bypass changed the result.** ``.option bypass=1`` saved about 30% of the run time but moved the
+  supply power by 10%, so it is not used.
+- **Start-up file not read.** The ngspice shared library reads .spiceinit only from the working folder, so
+  the converter sessions missed signoff's settings (one thread, ``ngbehavior=hsa``). Fix: the session runs
+  the lines of ``$SPICE_USERINIT_DIR/.spiceinit`` itself.
+- **Flip-flop loads.** Eight kit flip-flops as the word's load added 208 transistors, a third of the
+  simulated devices. Fix: one kit inverter input a bit, which is about the flip-flop's D pin.

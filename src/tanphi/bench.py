@@ -1,0 +1,298 @@
+import math
+import os
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import phase, search
+from .ngspice import Session, SimulationError
+
+CLOCK_HZ = 8e6
+PERIOD = 1 / CLOCK_HZ
+FIRST_EDGE = 10e-9
+COMMON_MODE = 0.9
+TONE_CYCLES = 31  # of RECORD_CYCLES: no simple fraction of the clock, so 256 distinct phases
+RECORD_CYCLES = 256
+SETTLE_CYCLES = 16
+TONE_HZ = CLOCK_HZ * TONE_CYCLES / RECORD_CYCLES
+TONE_START_DEG = 3.7
+BOUNDARY_AMPLITUDE = 0.15  # the boundary rows are at 150 mV alone
+TRIP_WINDOW_DEG = 12.0
+TRIP_STEPS = 9  # 24 deg / 2^9 leaves 0.05 deg
+
+# A static run starts at its exact operating point, so its clock edge comes early, and the word is read 8 ns
+# after it: a decision on 0.1 mV takes under 3 ns at ss_cold.
+STATIC_EDGE = 1e-9
+STATIC_STOP = STATIC_EDGE + 8e-9
+STATIC_STEP = 1e-9
+# A decision on a millivolt needs the regeneration integrated finely: with ngspice's default trtol of 7 the
+# comparators decided 1.5 mV inputs the wrong way. The tone keeps the default, because its figures come from
+# the projections and its words are judged only to a sector.
+STATIC_OPTIONS = "trtol=1"
+TONE_OPTIONS = "trtol=7"
+TONE_STEP = 2.5e-9
+
+PROJECTIONS = [(f"xcore.p{k}p", f"xcore.p{k}n") for k in range(phase.COMPARATORS)]
+OUTPUTS = [f"d{k}" for k in range(phase.COMPARATORS)]
+CLOCK = "xcore.clk_comp"
+SUPPLY_CURRENT = "vsupply#branch"
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise SystemExit(f"{name} is not set: run this bench through signoff, or set it by hand")
+    return value
+
+
+@dataclass
+class Static:
+    """A decision from a static input: the word and the projections at the clock edge."""
+
+    word: int
+    projections: np.ndarray
+
+    def bit(self, k):
+        return (self.word >> k) & 1
+
+
+@dataclass
+class Trim:
+    codes: list
+    searched: list
+    residuals_mv: list = field(default_factory=lambda: [math.nan, math.nan])
+
+
+class Converter:
+    """The converter testbench in one ngspice session.
+
+    Every analysis re-uses the loaded circuit, so a mismatch sample keeps its draw through the whole session.
+    """
+
+    def __init__(self, folder, root, amplitude):
+        self.folder = Path(folder)
+        self.root = Path(root)
+        self.amplitude = amplitude
+        self.vdd = float(environment("SIGNOFF_VDD"))
+        self.codes = [0, 0]
+        self.first_edge = FIRST_EDGE
+        self.fallbacks = 0
+        self.cpu = {}
+        self.session = Session(self.folder / "ngspice.log")
+        self.session.source(self._deck("converter_start.sp", []))
+        self.check_alive(self.reseed())
+
+    def reseed(self):
+        """Find the operating point at the present codes with no input, and load the circuit again with every node
+        voltage of it as a .nodeset.
+
+        ngspice starts every operating point from the nodesets, and from nodesets of other trim codes its Newton
+        iteration fails and falls back to gmin stepping, which costs about 10 s. The seed in the header keeps the
+        mismatch draw the same when the circuit is loaded again.
+        """
+        self.session.command("save all")
+        self.static_input(0.0, 0.0)
+        self.session.run("op")
+        start = {name: self.session.vector(name)[0] for name in self.session.names() if "#" not in name}
+        self.session.command("destroy all")
+        self.session.command("remcirc")
+        saved = [name for pair in PROJECTIONS for name in pair] + OUTPUTS + [CLOCK, "src_ip", "src_in", "src_qp", "src_qn"]
+        # KLU refuses a nodeset on a node that only voltage sources touch, which the bench's source nodes are.
+        driven = {"vdd", "vdd_dc", "cm", "src_ip", "src_in", "src_qp", "src_qn", "clk_src"}
+        nodesets = [".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in start.items()
+                                           if name not in driven and not name.startswith("trim_"))]
+        codes = [f"alter vt{path}{bit} dc = {self.vdd if code >> bit & 1 else 0}"
+                 for path, code in zip("iq", self.codes) for bit in range(search.CODE_BITS)]
+        self.session.source(self._deck("converter.sp", [
+            ".save " + " ".join(f"v({name})" for name in saved) + " i(vsupply)", ".option noinit klu gminsteps=10", *nodesets]))
+        for line in codes:
+            self.session.command(line)
+        self.first_edge = FIRST_EDGE
+
+        # The same operating point again, from the nodesets: a changed mismatch draw would show here
+        self.static_input(0.0, 0.0)
+        self.session.run("op")
+        again = {name: self.session.vector(name)[0] for pair in PROJECTIONS for name in pair}
+        self.session.command("destroy all")
+        moved = max(abs(again[name] - start[name]) for name in again)
+        if moved > 1e-6:
+            raise SimulationError(f"the circuit loaded again moved a projection node by {moved * 1e3:.3f} mV")
+        return start
+
+    def _deck(self, name, lines):
+        deck = self.folder / name
+        deck.write_text("\n".join([
+            f"* converter session, {os.environ.get('SIGNOFF_CORNER', 'no corner')}",
+            f".include {environment('SIGNOFF_HEADER')}",
+            f".include {environment('SIGNOFF_NETLIST')}",
+            f".include {self.root / 'spice/tanphi_core.spice'}",
+            f".include {self.root / 'benches/converter.sp'}",
+            *lines, ".end", ""]))
+        return deck
+
+    def check_alive(self, voltages):
+        """A bias left in its zero-current state leaves every projection node at VDD."""
+        nodes = [voltages.get(name, math.nan) for pair in PROJECTIONS for name in pair]
+        if not all(node < self.vdd - 0.2 for node in nodes):
+            raise SimulationError(f"projection nodes at {max(nodes):.3f} V with VDD {self.vdd} V: the bias did not start")
+
+    # ---- STIMULUS -------------------------------------------------------------------------------------
+
+    def _side(self, name, offset, amplitude, degrees):
+        # The operating point takes the DC value, not the waveform's value at 0 s, so both are set.
+        start = offset + amplitude * math.sin(math.radians(degrees))
+        self.session.command(f"alter {name} dc = {start:.9g}")
+        self.session.command(f"alter @{name}[sin] = [ {offset:.9g} {amplitude:.9g} {TONE_HZ:.9g} 0 0 {degrees:.9g} ]")
+
+    def static_input(self, i, q):
+        for name in ("vi_p", "vi_n"):
+            self._side(name, i / 2, 0, 0)
+        for name in ("vq_p", "vq_n"):
+            self._side(name, q / 2, 0, 0)
+
+    def tone_input(self, amplitude, start_deg):
+        for name in ("vi_p", "vi_n"):
+            self._side(name, 0, amplitude / 2, start_deg + 90)
+        for name in ("vq_p", "vq_n"):
+            self._side(name, 0, amplitude / 2, start_deg)
+
+    def set_codes(self, code_i, code_q):
+        self.codes = [code_i, code_q]
+        for path, code in (("i", code_i), ("q", code_q)):
+            for bit in range(search.CODE_BITS):
+                self.session.command(f"alter vt{path}{bit} dc = {self.vdd if code >> bit & 1 else 0}")
+
+    def supply(self, points):
+        """Ripple on top of the corner's supply, as (time, volts) pairs."""
+        pairs = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+        self.session.command(f"alter vripple dc = {points[0][1]:.6g}")
+        self.session.command(f"alter @vripple[pwl] = [ {pairs} ]")
+
+    # ---- ANALYSES -------------------------------------------------------------------------------------
+
+    def _transient(self, step, stop, names):
+        cpu, text = self.session.run(f"tran {step:.6g} {stop:.6g}")
+        self.fallbacks += "transient op" in text.lower()
+        return cpu, self.session.vectors(names)
+
+    def clock(self, first_edge):
+        if first_edge != self.first_edge:
+            self.first_edge = first_edge
+            self.session.command(f"alter @vclock[pulse] = [ 0 {self.vdd} {first_edge:.6g} 200p 200p 62.3n 125n ]")
+
+    def static(self, i, q):
+        self.clock(STATIC_EDGE)
+        self.session.command(f"option {STATIC_OPTIONS}")
+        self.static_input(i, q)
+        names = ["time", CLOCK] + [name for pair in PROJECTIONS for name in pair] + OUTPUTS
+        cpu, values = self._transient(STATIC_STEP, STATIC_STOP, names)
+        self.cpu["static"] = self.cpu.get("static", 0) + cpu
+        self.check_alive({name: values[name][0] for pair in PROJECTIONS for name in pair})
+        edge = phase.crossings(values["time"], values[CLOCK], phase.SAMPLE_FRACTION * self.vdd, True)
+        if len(edge) != 1:
+            raise SimulationError(f"static run: {len(edge)} rising clock edges, not one")
+        self.clock_edge = phase.crossings(values["time"], values[CLOCK], 0.5 * self.vdd, True)[0]
+        projections = np.array([np.interp(edge[0], values["time"], values[p] - values[n]) for p, n in PROJECTIONS])
+        word = sum(int(values[name][-1] > self.vdd / 2) << k for k, name in enumerate(OUTPUTS))
+        return Static(word, projections)
+
+    def static_phase(self, degrees, amplitude=None):
+        amplitude = self.amplitude if amplitude is None else amplitude
+        return self.static(amplitude * math.cos(math.radians(degrees)), amplitude * math.sin(math.radians(degrees)))
+
+    def tone(self, amplitude, start_deg=TONE_START_DEG):
+        """16 settling and 256 recorded cycles of a 31/256 tone. Returns the record and the average power in mW."""
+        self.clock(FIRST_EDGE)
+        self.session.command(f"option {TONE_OPTIONS}")
+        self.tone_input(amplitude, start_deg)
+        stop = FIRST_EDGE + (SETTLE_CYCLES + RECORD_CYCLES) * PERIOD - 20e-9
+        names = ["time", CLOCK, "src_ip", "src_in", "src_qp", "src_qn", SUPPLY_CURRENT] \
+            + [name for pair in PROJECTIONS for name in pair] + OUTPUTS
+        cpu, values = self._transient(TONE_STEP, stop, names)
+        self.cpu["tone"] = cpu
+        t = values["time"]
+        begin = FIRST_EDGE + (SETTLE_CYCLES - 0.5) * PERIOD
+        kept = t >= begin
+        record = phase.Record(
+            self.vdd, RECORD_CYCLES, t[kept], values[CLOCK][kept],
+            (values["src_ip"] - values["src_in"])[kept], (values["src_qp"] - values["src_qn"])[kept],
+            np.column_stack([(values[p] - values[n])[kept] for p, n in PROJECTIONS]),
+            np.column_stack([values[name][kept] for name in OUTPUTS]))
+        end = begin + RECORD_CYCLES * PERIOD
+        if t[-1] < end - PERIOD:
+            raise SimulationError(f"tone run ended at {t[-1] * 1e6:.3f} us")
+        grid = np.linspace(begin, min(end, t[-1]), 20001)
+        current = np.interp(grid, t, -values[SUPPLY_CURRENT])
+        power_mw = float(np.trapezoid(current, grid) / (grid[-1] - grid[0]) * self.vdd * 1e3)
+        return record, power_mw
+
+    # ---- SEARCHES -------------------------------------------------------------------------------------
+
+    def trim(self):
+        """Both trim codes by the calibration's rule on d4 and d0, from static runs with no input."""
+        seen_projection = ({}, {})
+
+        def measure(code_i, code_q):
+            self.set_codes(code_i, code_q)
+            decision = self.static(0.0, 0.0)
+            seen_projection[0][code_i] = decision.projections[4]
+            seen_projection[1][code_q] = decision.projections[0]
+            return search.reads_high(decision.bit(4), decision.bit(0))
+
+        codes, searched = search.successive_approximation(measure)
+        self.set_codes(*codes)
+        self.reseed()
+        self._trim_projections = seen_projection
+        return Trim(codes, searched)
+
+    def keep_nearer(self, trim, trips):
+        """The calibration's last window: of the two codes around the sign change, keep the one nearer to it.
+
+        The calibration compares occupancy counts. With no tone, the same comparison is the residual at the sign
+        comparators (P4 and P0 less their trip points), so both candidates are simulated and compared.
+        """
+        wanted = [search.neighbours(code) for code in trim.codes]
+        known = self._trim_projections
+        missing = [next((code for code in pair if code not in known[path]), pair[0]) for path, pair in enumerate(wanted)]
+        if any(code not in known[path] for path, code in enumerate(missing)):
+            self.set_codes(*missing)
+            decision = self.static(0.0, 0.0)
+            known[0].setdefault(missing[0], decision.projections[4])
+            known[1].setdefault(missing[1], decision.projections[0])
+        # P4 is -I, so the I residual is the negative of P4 less its trip point.
+        sign = (-1.0, 1.0)
+        trip = (trips[4], trips[0])
+        chosen, residuals = [], []
+        for path, (low, high) in enumerate(wanted):
+            residual = {code: sign[path] * (known[path][code] - trip[path]) for code in (low, high)}
+            code = search.nearer(low, high, residual[low], residual[high])
+            chosen.append(code)
+            residuals.append(residual[code] * 1e3)
+        trim.codes, trim.residuals_mv = chosen, residuals
+        self.set_codes(*chosen)
+        return trim
+
+    def trip_points(self):
+        """Each comparator's trip point: bisect its flip in static phase over +-12 deg around its boundary.
+
+        Returns the differential projection at the flip (V) and the flip phase (deg) of each comparator.
+        """
+        trips, flips = np.zeros(phase.COMPARATORS), np.zeros(phase.COMPARATORS)
+        for k in range(phase.COMPARATORS):
+            flip = self.find_flip(k, k * phase.SECTOR_DEG, TRIP_WINDOW_DEG, TRIP_STEPS)
+            trips[k] = 0.5 * (flip.below.projections[k] + flip.above.projections[k])
+            flips[k] = 0.5 * (flip.low + flip.high)
+        return trips, flips
+
+    def find_flip(self, k, centre, window, steps):
+        def decide(degrees):
+            result = self.static_phase(degrees)
+            return result.bit(k), result
+
+        return search.bisect_flip(decide, centre - window, centre + window, steps, k)
+
+
+def cpu_seconds():
+    return time.process_time()

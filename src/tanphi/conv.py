@@ -1,0 +1,69 @@
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import phase
+from .bench import BOUNDARY_AMPLITUDE, Converter, environment
+from .ngspice import SimulationError
+
+
+def main():
+    started = time.process_time()
+    folder = Path(environment("SIGNOFF_DIR"))
+    amplitude = float(environment("SIGNOFF_AMP"))
+    with_boundaries = abs(amplitude - BOUNDARY_AMPLITUDE) < 1e-6
+    converter = Converter(folder, Path.cwd(), amplitude)
+
+    # Trim, trip points, tone
+    trim = converter.trim()
+    trips = np.zeros(phase.COMPARATORS)
+    flips = np.full(phase.COMPARATORS, np.nan)
+    if with_boundaries:
+        trips, flips = converter.trip_points()
+    converter.keep_nearer(trim, trips)
+    record, power_mw = converter.tone(amplitude)
+
+    # Figures from the record as written
+    path = folder / "tone.txt"
+    phase.write_record(path, record)
+    samples = phase.sample(phase.read_record(path))
+    found = phase.boundaries(samples.phase, samples.projections, trips)
+    rotation, residuals = phase.remove_rotation(found)
+    faults = phase.code_faults(samples.words, samples.phase, rotation)
+    enob = phase.phase_enob(phase.phase_errors(samples.words, samples.phase, rotation))
+    worst_index, worst_error = phase.worst(residuals)
+    session_cpu = time.process_time() - started
+    per_cycle = converter.cpu["tone"] / (record.cycles + 16)
+
+    with open(folder / "summary.txt", "w") as summary:
+        summary.write(f"trim codes I {trim.codes[0]} Q {trim.codes[1]}, residuals {trim.residuals_mv[0]:.3f} {trim.residuals_mv[1]:.3f} mV\n")
+        summary.write("comparator  trip_mv  flip_deg\n")
+        for k in range(phase.COMPARATORS):
+            summary.write(f"{k:10d} {trips[k] * 1e3:8.3f} {flips[k]:9.3f}\n")
+        summary.write(f"rotation {rotation:.3f} deg\nboundary  found_deg  error_deg\n")
+        for j in range(phase.SECTORS):
+            summary.write(f"{j:8d} {found[j]:10.3f} {residuals[j]:10.3f}\n")
+
+    print(f"code_faults = {faults}")
+    if with_boundaries:
+        print(f"boundary_err_deg = {abs(worst_error):.4f}")
+        print(f"worst_boundary = {worst_index}")
+    print(f"power_mw = {power_mw:.5f}")
+    print(f"rotation_deg = {rotation:.3f}")
+    print(f"phase_enob_bits = {enob:.4f}")
+    print(f"trim_i_code = {trim.codes[0]}")
+    print(f"trim_q_code = {trim.codes[1]}")
+    print(f"trim_rail = {sum(code in (0, 31) for code in trim.codes)}")
+    print(f"op_fallbacks = {converter.fallbacks}")
+    print(f"cpu_s_per_cycle = {per_cycle:.3f}")
+    print(f"session_cpu_s = {session_cpu:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, phase.MeasurementError) as error:
+        print(f"conv failed: {error}", file=sys.stderr)
+        sys.exit(1)
