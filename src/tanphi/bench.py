@@ -116,8 +116,9 @@ class Converter:
         self.session.run("op")
         again = {name: self.session.vector(name)[0] for pair in PROJECTIONS for name in pair}
         self.session.command("destroy all")
+        # A new draw moves a node by millivolts; two converged operating points differ by microvolts.
         moved = max(abs(again[name] - start[name]) for name in again)
-        if moved > 1e-6:
+        if moved > 1e-4:
             raise SimulationError(f"the circuit loaded again moved a projection node by {moved * 1e3:.3f} mV")
         return start
 
