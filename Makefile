@@ -6,7 +6,7 @@ CELLS := tanphi_bias tanphi_gm tanphi_array tanphi_comp tanphi_dac
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all setup netlist check demo review-offset clean
+.PHONY: all setup netlist check demo review-offset figures clean
 
 all: netlist
 
@@ -55,3 +55,14 @@ review-offset: netlist
 	cd build/review/offset && signoff sim signoff/tanphi.toml conv --corner tt --at amp=0.15 --samples 0 \
 	  | tee ../offset.log
 	cat build/review/offset/build/signoff/tanphi.sim.conv/spec/conv/tt_amp_0.15/summary.txt
+
+# DATASHEET FIGURES
+# Drawn from the conv sessions of the last `signoff run signoff/tanphi.toml`, and committed under doc/.
+RUN := build/signoff/tanphi/spec/conv
+figures:
+	$(PYTHON) -m tanphi.plot $(RUN)/tt_amp_0.15/tone.txt doc/codes.png \
+	  --title "conv bench, tt, 150 mV, schematic (signoff run)" --label "schematic (tt)" > /dev/null
+	$(PYTHON) -m tanphi.figures doc/boundaries.png \
+	  --title "Boundary error at 150 mV, schematic, nominal and six samples a corner (signoff run)" \
+	  $(foreach corner,tt ss_cold ff_hot,"$(corner)=$(RUN)/$(corner)_amp_0.15/summary.txt") \
+	  $(foreach corner,tt ss_cold ff_hot,$(foreach n,1 2 3 4 5 6,"$(corner) s$(n)=$(RUN)/$(corner)_amp_0.15_sample_$(n)/summary.txt"))

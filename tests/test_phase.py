@@ -182,3 +182,20 @@ def test_trim_rule_reads_the_sign_comparators():
     # d4 is set for I < 0, so a clear d4 with no input means the I path reads high; d0 set means Q reads high.
     assert search.reads_high(0, 1) == (True, True)
     assert search.reads_high(1, 0) == (False, False)
+
+
+# ---- datasheet figures ----------------------------------------------------------------------------------
+
+def test_summary_gives_sixteen_boundary_errors():
+    from tanphi import figures
+    errors = figures.read_summary(CASES / "summary.txt")
+    assert len(errors) == 16
+    assert errors[2] == pytest.approx(0.432, abs=1e-3)
+    assert np.max(np.abs(errors)) == pytest.approx(0.4324, abs=1e-3)
+
+
+@pytest.mark.parametrize("name", ["summary_short.txt", "no_such_summary.txt"])
+def test_short_or_missing_summary_fails(name):
+    from tanphi import figures
+    with pytest.raises(phase.MeasurementError, match="no table"):
+        figures.read_summary(CASES / name)

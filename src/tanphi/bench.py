@@ -1,6 +1,6 @@
 import math
 import os
-import time
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -12,7 +12,6 @@ from .ngspice import Session, SimulationError
 CLOCK_HZ = 8e6
 PERIOD = 1 / CLOCK_HZ
 FIRST_EDGE = 10e-9
-COMMON_MODE = 0.9
 TONE_CYCLES = 31  # of RECORD_CYCLES: no simple fraction of the clock, so 256 distinct phases
 RECORD_CYCLES = 256
 SETTLE_CYCLES = 16
@@ -38,6 +37,15 @@ PROJECTIONS = [(f"xcore.p{k}p", f"xcore.p{k}n") for k in range(phase.COMPARATORS
 OUTPUTS = [f"d{k}" for k in range(phase.COMPARATORS)]
 CLOCK = "xcore.clk_comp"
 SUPPLY_CURRENT = "vsupply#branch"
+
+
+def command(main, name):
+    """Run a bench's main(); a failed simulation or measurement exits non-zero with its reason."""
+    try:
+        main()
+    except (SimulationError, phase.MeasurementError) as error:
+        print(f"{name} failed: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 def environment(name):
@@ -245,7 +253,7 @@ class Converter:
         codes, searched = search.successive_approximation(measure)
         self.set_codes(*codes)
         self.reseed()
-        self._trim_projections = seen_projection
+        self.trim_projections = seen_projection
         return Trim(codes, searched)
 
     def keep_nearer(self, trim, trips):
@@ -255,7 +263,7 @@ class Converter:
         comparators (P4 and P0 less their trip points), so both candidates are simulated and compared.
         """
         wanted = [search.neighbours(code) for code in trim.codes]
-        known = self._trim_projections
+        known = self.trim_projections
         missing = [next((code for code in pair if code not in known[path]), pair[0]) for path, pair in enumerate(wanted)]
         if any(code not in known[path] for path, code in enumerate(missing)):
             self.set_codes(*missing)
@@ -293,7 +301,3 @@ class Converter:
             return result.bit(k), result
 
         return search.bisect_flip(decide, centre - window, centre + window, steps, k)
-
-
-def cpu_seconds():
-    return time.process_time()

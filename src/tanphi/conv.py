@@ -1,12 +1,10 @@
-import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
 from . import phase
-from .bench import BOUNDARY_AMPLITUDE, Converter, environment
-from .ngspice import SimulationError
+from .bench import BOUNDARY_AMPLITUDE, SETTLE_CYCLES, Converter, command, environment
 
 
 def main():
@@ -35,10 +33,10 @@ def main():
     enob = phase.phase_enob(phase.phase_errors(samples.words, samples.phase, rotation))
     worst_index, worst_error = phase.worst(residuals)
     session_cpu = time.process_time() - started
-    per_cycle = converter.cpu["tone"] / (record.cycles + 16)
+    per_cycle = converter.cpu["tone"] / (record.cycles + SETTLE_CYCLES)
 
     with open(folder / "summary.txt", "w") as summary:
-        summary.write(f"trim codes I {trim.codes[0]} Q {trim.codes[1]}, residuals {trim.residuals_mv[0]:.3f} {trim.residuals_mv[1]:.3f} mV\n")
+        summary.write(f"trim codes I {trim.codes[0]} Q {trim.codes[1]}, residuals at P4 and P0 {trim.residuals_mv[0]:.3f} {trim.residuals_mv[1]:.3f} mV\n")
         summary.write("comparator  trip_mv  flip_deg\n")
         for k in range(phase.COMPARATORS):
             summary.write(f"{k:10d} {trips[k] * 1e3:8.3f} {flips[k]:9.3f}\n")
@@ -62,8 +60,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, phase.MeasurementError) as error:
-        print(f"conv failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    command(main, "conv")

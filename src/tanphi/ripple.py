@@ -1,12 +1,10 @@
-import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
 from . import phase
-from .bench import TRIP_STEPS, TRIP_WINDOW_DEG, Converter, environment
-from .ngspice import SimulationError
+from .bench import TRIP_STEPS, TRIP_WINDOW_DEG, Converter, command, environment
 from .phase import NoFlip
 
 RIPPLE_V = 0.030  # peak to peak
@@ -67,8 +65,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, phase.MeasurementError) as error:
-        print(f"ripple failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    command(main, "ripple")
