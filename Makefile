@@ -63,6 +63,6 @@ figures:
 	$(PYTHON) -m tanphi.plot $(RUN)/tt_amp_0.15/tone.txt doc/codes.png \
 	  --title "conv bench, tt, 150 mV, schematic (signoff run)" --label "schematic (tt)" > /dev/null
 	$(PYTHON) -m tanphi.figures doc/boundaries.png \
-	  --title "Boundary error at 150 mV, schematic, nominal and six samples a corner (signoff run)" \
+	  --title "Boundary error at 150 mV, schematic (signoff run)" \
 	  $(foreach corner,tt ss_cold ff_hot,"$(corner)=$(RUN)/$(corner)_amp_0.15/summary.txt") \
 	  $(foreach corner,tt ss_cold ff_hot,$(foreach n,1 2 3 4 5 6,"$(corner) s$(n)=$(RUN)/$(corner)_amp_0.15_sample_$(n)/summary.txt"))

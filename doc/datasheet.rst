@@ -10,7 +10,7 @@ clock edge and hold them through reset, so the word d[7:0] is a circular thermom
 5-bit current DACs add (2c - 31) units of trim current at the gate lines.
 
 Every figure below comes from the schematic (transistors with estimated wire loads, no layout) in the signoff
-run named in the README, unless it says otherwise. Nothing here comes from the model, which is not built yet.
+run that ``.ci/run`` made in a fresh clone of commit c18c178, unless it says otherwise. Nothing here comes from the model, which is not built yet.
 
 Ports
 -----
@@ -63,7 +63,7 @@ Performance
      - 0.43 deg
      - 0.53 deg
      - 0.55 deg
-     - MISMATCH_WORST
+     - 3.45 deg (ff_hot)
    * - Boundary shift under 30 mV, 1 ns supply edges (ripple)
      - 3 deg
      - 0.40 deg
@@ -75,7 +75,7 @@ Performance
      - 0.624 mW
      - 0.434 mW
      - 0.922 mW
-     - 0.66 mW at tt
+     - 0.56 to 0.66 mW at tt
    * - Projection angle error (array)
      - 1 deg
      - 0.12 deg
@@ -128,7 +128,8 @@ Blocks
      - 260 units of 1.5/8 um, 80 kOhm loads, node common mode 1.02 V at tt and 0.95 V at ss_cold
    * - tanphi_comp (eight)
      - 1.2 uA each at 8 MHz
-     - 1.8 ns from the clock at 1 mV (2.7 ns at ss_cold)
+     - 1.8 ns from the clock at 1 mV (2.7 ns at ss_cold); offset about 1.7 mV sigma, estimated from
+       trip-point bisections of 12 mismatch seeds at tt outside the project's benches
    * - tanphi_dac (two)
      - 1.8 uA each
      - 59 nA unit, input-referred step 1.96 mV at tt, PTAT (1.69 mV at -20 C, 2.31 mV at 85 C)

@@ -16,26 +16,21 @@ about 3,100 equations once the kit's body networks are counted.
 .. list-table::
    :header-rows: 1
 
-   * - Part of a session (tt, 150 mV)
+   * - Part of the CI run's session at tt, 150 mV
      - Runs
      - CPU
-   * - Load and first operating point (gmin stepping)
-     - 1
-     - 15 s
-   * - Trim search and reload with nodesets
-     - 6 static runs
-     - 40 to 60 s
-   * - Trip points, +-12 deg bisection
-     - 72 static runs
-     - about 170 s (2.3 s each)
+   * - Load, first operating point, trim search, reload with nodesets, trip points by +-12 deg bisection
+     - 3 operating points and 77 static runs
+     - 195 s (about 2.3 s a static run)
    * - Tone, 272 clock cycles
      - 1 transient
-     - 570 s (2.1 s a cycle)
+     - 579 s (2.13 s a cycle)
    * - Whole session
      -
-     - SESSION_TT
+     - 774 s (12.9 min)
 
-A session at 400 mV skips the trip points and takes about 10 to 11 CPU-minutes. The tone costs 2.0 to 2.4 s
+A session at 400 mV skips the trip points and takes about 10 to 11 CPU-minutes. Over the 24 sessions of the
+CI run a session took 605 to 1,898 CPU-seconds; the longest, ss_cold sample 2, spent 6.3 s a cycle on its tone. The tone costs 2.0 to 2.4 s
 of CPU a clock cycle over the corners (``cpu_s_per_cycle`` of every conv run in the signoff run), against the
 0.5 s a cycle and 5 CPU-minutes a session of the plan's budget. That budget is not met. A cycle takes about
 61 time points (23 at the rising edge, where eight comparators regenerate, 25 at the falling edge, where they
@@ -52,7 +47,7 @@ Other benches
    * - Bench (tt)
      - CPU
    * - ripple: trim, 8 clean flips, 32 flips under ripple (about 300 static runs)
-     - RIPPLE_TT
+     - 713 s
    * - array: whole core, nine operating points and an AC sweep
      - 108 s
    * - headroom: two operating points of the whole core at ss_cold
@@ -75,9 +70,11 @@ mismatch samples at each corner at 150 mV) and three ripple sessions, about 330 
 
    * - Run
      - Wall time
-   * - ``signoff run signoff/tanphi.toml`` in the working tree (8 workers)
-     - SIGNOFF_WALL
+   * - ``signoff run signoff/tanphi.toml`` in the working tree (8 workers), where one conv session was cut
+       by the 20-minute time-out it then had
+     - 57.5 min, 358 CPU-minutes
    * - ``.ci/run`` in a fresh clone with an empty HOME
-     - CI_WALL
+     - 58.8 min, 372 CPU-minutes (commit c18c178)
 
-CI thus runs longer than its aim of 30 minutes. The open item ``conv_cpu_budget`` stands for it.
+CI thus runs about twice its aim of 30 minutes. The conv time-out is 45 minutes, because the longest session
+ran for 32 minutes while sharing the machine. The open item ``conv_cpu_budget`` stands for it.

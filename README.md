@@ -21,10 +21,37 @@ encoder logic, and the drawn array are not built yet; they stand in `signoff/pen
 
 ## Results
 
-Figures from `signoff run signoff/tanphi.toml` (run `run-1`, see [doc/performance.rst](doc/performance.rst)),
+Figures from the `signoff run signoff/tanphi.toml` that `.ci/run` made in a fresh clone of commit c18c178,
 all from the schematic (transistors with estimated wire loads, no layout). Limits are the specification's.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Worst at | Source |
+|---|---|---|---|---|
+| function_typical: code faults at typical, 150 and 400 mV | 0 | 0 | tt | schematic |
+| function_corners: code faults at every corner, 150 and 400 mV | 0 | 0 | every corner | schematic |
+| boundary_error: worst boundary error at 150 mV | 10 deg | 0.554 deg | ff_hot | schematic |
+| boundary_error_mismatch: the same over 6 fixed-seed samples a corner | 10 deg | 3.454 deg | ff_hot, sample 5 | schematic |
+| boundary_error_stretch (gates nothing) | 6 deg | 3.454 deg | ff_hot, sample 5 | schematic |
+| ripple_shift: boundary shift under a 30 mV, 1 ns-edge supply ripple | 3 deg | 0.398 deg | tt | schematic |
+| power at typical | 0.9 mW | 0.624 mW | tt | schematic |
+| array_angle: projection angle error | 1 deg | 0.120 deg | every corner | schematic |
+| bias_startup: settling after the end of a 1 us or 1 ms ramp | 10 us | 0.454 us | ss_cold | schematic |
+| bias_loop_stability: peak loop gain | -3 dB | -7.16 dB | ss_cold | schematic |
+| residual_offset, calibration_time, enob, enob_stretch, model_agreement | | not measured | | model and logic not built (open) |
+| logic_bench, logic_reset, flow_routed, flow_setup_slack, flow_hold_slack | | not measured | | logic not built (open) |
+
+The project's own rows, from the same run:
+
+| Row | Limit | Figure | Worst at | Source |
+|---|---|---|---|---|
+| comparator_holds: q or qb moving during reset | 0 | 0 | every corner | schematic |
+| headroom: least device margin at 400 mV | 0 mV | 53.5 mV | ss_cold | schematic |
+| bias_started: current after each ramp against the conducting point | 10 % | 0.0001 % | ss_cold | schematic |
+| bias_reference: conducting reference current | 2.5 uA | 3.88 uA | ss_cold | schematic |
+| bias_line: output current against supply | 5 %/V | 2.17 %/V | ss_cold | schematic |
+| trim_polarity: trim codes ending on a rail | 0 | 0 | every corner | schematic |
+
+The run ends in `SIGNOFF OPEN`: every row that was measured is met, and what is not built stands in
+`signoff/pending`. It is not signed off.
 
 ## Tools
 
