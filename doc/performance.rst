@@ -20,7 +20,7 @@ about 3,100 equations once the kit's body networks are counted.
      - Runs
      - CPU
    * - Load, first operating point, trim search, reload with nodesets, trip points by +-12 deg bisection
-     - 3 operating points and 77 static runs
+     - 4 operating points and 77 static runs
      - 195 s (about 2.3 s a static run)
    * - Tone, 272 clock cycles
      - 1 transient
