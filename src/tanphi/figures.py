@@ -1,11 +1,12 @@
 import argparse
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import phase
+from .bench import command
+from .plot import finish
 
 
 def read_summary(path):
@@ -49,16 +50,8 @@ def main():
     axes.set_xlabel("boundary (k x 22.5 deg)")
     axes.set_ylabel("error (deg)")
     axes.set_xticks(range(0, phase.SECTORS, 2))
-    axes.set_title(arguments.title, fontsize=9)
-    axes.legend(fontsize=7, ncol=3)
-    figure.tight_layout()
-    arguments.png.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(arguments.png)
+    finish(figure, axes, arguments.title, arguments.png, fontsize=7, ncol=3)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except phase.MeasurementError as error:
-        print(f"figures failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    command(main, "figures")

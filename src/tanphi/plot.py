@@ -1,10 +1,10 @@
 import argparse
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import phase
+from .bench import command
 
 
 def main():
@@ -41,16 +41,17 @@ def main():
     axes.set_xlim(0, 360)
     axes.set_xticks(range(0, 361, 45))
     axes.set_yticks(range(0, 16, 3))
-    axes.set_title(arguments.title, fontsize=9)
-    axes.legend(loc="upper left", fontsize=8)
+    finish(figure, axes, arguments.title, arguments.png, loc="upper left", fontsize=8)
+
+
+def finish(figure, axes, title, png, **legend):
+    """Title, legend and layout, then the PNG."""
+    axes.set_title(title, fontsize=9)
+    axes.legend(**legend)
     figure.tight_layout()
-    arguments.png.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(arguments.png)
+    png.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(png)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except phase.MeasurementError as error:
-        print(f"plot failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    command(main, "plot")
