@@ -54,9 +54,9 @@ First review
        leave more than 2 mV after trim.
      - Fails residual_offset
      - Step held near 1.95 mV, own offset under 2.4 mV sigma, tone chosen from a scan of count error.
-     - Open: the trim bench and the tone scan need the model and the logic. The first cut already shows
-       two threats to this budget, listed as open items: the transconductor's own offset is 1.9 mV sigma
-       (gm bench, 30 samples at tt) against about 1.3 mV planned, and the DAC step is PTAT (R3 below).
+     - Open: the trim bench and the tone scan need the model and the logic. The DAC's share is built and
+       covered by the rows of FC1 and RV1 below: the step is 2.21 mV and flat, and the own offset at the
+       sign comparators is 2.2 to 2.4 mV sigma with the comparators.
    * - DR6
      - A first window 16 cycles after reset counts 64 samples of stuck d0 and d4 and leaves 7.9 mV.
      - Fails residual_offset in the product
@@ -75,7 +75,8 @@ First review
      - Bisection from operating points, no trip points where no boundary figure is printed, 6 samples a
        corner.
      - The conv bench prints ``cpu_s_per_cycle`` and ``session_cpu_s``; the figures and CI's wall time are
-       in the run-time notes. The target of 0.5 s a cycle is not met (open item ``conv_cpu_budget``).
+       in the run-time notes. The budget, revised to 1.0 s a cycle (FC5), is met by a session alone and
+       missed when eight share the machine (open item ``conv_cpu_budget``).
    * - DR9
      - The input network, gate lines and node poles turn the phase by about 15 deg, so codes compared with
        the raw input phase are a sector off.
@@ -118,9 +119,10 @@ Second review
    * - R3
      - The DAC unit is PTAT, so a code found at -20 C is 20% too large at 35 C and adds 4.3 mV.
      - Fails residual_offset over temperature
-     - Not built: a temperature-flat unit from a PTAT and a CTAT current over matching res_high_po.
-     - Open item ``trim_step_temperature`` with the measured step: 1.69, 1.96 and 2.31 mV at -20, 27 and
-       85 C (dac bench, tt). The trim bench must judge each code at the opposite temperature extreme.
+     - A temperature-flat unit from a PTAT and a CTAT current over matching res_high_po (FC1).
+     - Rows ``trim_step`` and ``trim_step_temperature``: 2.21 mV at every corner and at -20 and 85 C, and
+       0.02 to 0.08% of drift (dac bench). The trim bench must still judge each code at the opposite
+       temperature extreme (RV2).
    * - R4
      - The ripple figure, built from projections sampled at the clock edge and trip points at steady supply
        levels, can't see a supply edge that arrives during a decision.

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first cut, with its cause and the fix that was kept.
+Each entry is a failure met while building the converter, with its cause and the fix that was kept.
 
 Bias
 ----
@@ -137,8 +137,9 @@ Corners
 - **Comparator common mode at 1.62 V and 85 C.** The node drop follows the beta multiplier's current and so
   the thermal voltage. At 85 C the 18-unit nodes drop 0.90 to 0.93 V, and at 1.62 V they sit at 0.70 to
   0.72 V against the 0.9 V of the headroom table, so the headroom row misses at ss_hot and ff_low_hot by
-  183 and 196 mV. The sign-off corners never join the low supply with the hot end. Fix: none yet; it needs a
-  unit current or loads that leave a smaller drop when hot (the crossed-corner notes have the figures).
+  183 and 196 mV. The sign-off corners never join the low supply with the hot end. Not fixed: the trim DAC's
+  NMOS sinks later took about 2 uA off each gate line and brought the miss to 80 and 90 mV, and the rest
+  stands in the open items (the crossed-corner notes have the figures).
 
 
 Trim path

@@ -3,78 +3,87 @@ Run times
 
 All times were measured on the project's build machine: 8 cores of an Intel Xeon at 2.0 GHz, ngspice 45 as a
 shared library, one thread a run. CPU times come from the benches themselves (``time.process_time`` in the
-converter sessions) or from ``/usr/bin/time`` around ``signoff sim`` at tt, and they rise by about 10% when
-eight runs share the machine.
+Python benches). A run that shares the machine with seven others takes 20 to 30% more CPU than the same run
+alone.
 
 Converter session
 -----------------
 
 A conv session loads the circuit once, finds the trim codes with the calibration's rule, bisects the eight trip
-points at 150 mV, and runs 16 settling and 256 tone cycles. The circuit has 600 transistors and resistors,
-about 3,100 equations once the kit's body networks are counted.
+points at 150 mV, and runs 16 settling and 256 tone cycles. The figure that the budget holds is the tone's CPU
+time a clock cycle, ``cpu_s_per_cycle``, at tt and 150 mV.
 
 .. list-table::
    :header-rows: 1
 
-   * - Part of the CI run's session at tt, 150 mV
-     - Runs
-     - CPU
-   * - Load, first operating point, trim search, reload with nodesets, trip points by +-12 deg bisection
-     - 4 operating points and 77 static runs
-     - 195 s (about 2.3 s a static run)
-   * - Tone, 272 clock cycles
-     - 1 transient
-     - 579 s (2.13 s a cycle)
-   * - Whole session
-     -
-     - 774 s (12.9 min)
+   * - Circuit and run
+     - Tone, CPU a cycle
+     - Session
+   * - First cut: 260 unit instances, 2.5 ns step cap (CI run of commit c18c178, eight sessions at once)
+     - 2.13 s
+     - 774 s
+   * - Units in parallel as one instance each with mult, 5 ns step cap (``signoff sim`` alone, commit
+       961b1a1, schematic)
+     - 0.43 s
+     - 155 s
+   * - The same with the extracted array (``signoff sim`` alone, commit 1f3bcdc)
+     - 0.91 s
+     - 382 s
+   * - Extracted array, trip points and trim search from a second decision (CI run, eight sessions at once)
+     - 0.92 s
+     - 484 s
 
-A session at 400 mV skips the trip points and takes about 10 to 11 CPU-minutes. Over the 24 sessions of the
-CI run a session took 605 to 1,898 CPU-seconds; the longest, ss_cold sample 2, spent 6.3 s a cycle on its tone. The tone costs 2.0 to 2.4 s
-of CPU a clock cycle over the corners (``cpu_s_per_cycle`` of every conv run in the signoff run), against the
-0.5 s a cycle and 5 CPU-minutes a session of the plan's budget. That budget is not met. A cycle takes about
-61 time points (23 at the rising edge, where eight comparators regenerate, 25 at the falling edge, where they
-reset) with 4.3 Newton iterations each, and each iteration evaluates every BSIM4 device for about 3.8 ms.
-Device bypass cut the time by 30% but moved the power by 10%, so it is not used. KLU is used; it cut the time
-by about a quarter.
+The extraction keeps every drawn unit and the 72 ring dummies as devices of their own (394 devices against 28
+merged instances in the schematic), which doubles the tone's cost. The second decision in every static run
+of the trim search and the trip-point bisection adds about 60 s a session at tt. Over the 24 conv sessions of
+the CI run the tone took 0.70 to 1.19 s a cycle and a session 289 to 545 s.
+
+The budget is 1.0 s a cycle. CI's session at tt took 0.92 s, inside it, but the working-tree run of the same
+circuit (commit 0b4b82a, eight sessions at once) took 1.16 s at tt, and sessions at the other corners and
+samples took up to 1.19 s in CI. The margin lies within what a shared machine moves the figure, so the open
+item ``conv_cpu_budget`` stays.
 
 Other benches
 -------------
 
+From the same CI run, eight runs at once.
+
 .. list-table::
    :header-rows: 1
 
-   * - Bench (tt)
-     - CPU
-   * - ripple: trim, 8 clean flips, 32 flips under ripple (about 300 static runs)
-     - 713 s
-   * - array: whole core, nine operating points and an AC sweep
-     - 108 s
-   * - headroom: two operating points of the whole core at ss_cold
-     - 24 s
-   * - comp: 17 clock cycles of one comparator
-     - 9 s
-   * - bias: loop gain and supply sweep
-     - 8 s
-   * - startup: two supply ramps
-     - 4 s
+   * - Bench
+     - Runs
+     - CPU a run
+   * - ripple: a session a pair of comparators, short runs for every case, then the supply edge at 10
+       positions, rising and falling
+     - 4 a corner
+     - 380 to 524 s
+   * - dac: seven operating points, two bisections of comparators 0 and 4, and a second temperature
+     - 3 nominal and 30 samples a corner, 6 at the other temperatures
+     - 21 to 40 s
+   * - comp: the core's operating point for the node levels, then the eight comparators for 17 cycles
+     - 1 a corner
+     - about 45 s
+   * - conv at 400 mV (no trip points)
+     - 1 a corner
+     - 289 to 318 s
 
 Sign-off and CI
 ---------------
 
-The full ``signoff run signoff/tanphi.toml`` holds 24 conv sessions (two amplitudes at three corners, and six
-mismatch samples at each corner at 150 mV) and three ripple sessions, about 330 CPU-minutes in all.
+The CI run holds 24 conv sessions (two amplitudes at three corners, and six mismatch samples at each corner at
+150 mV), 12 ripple sessions, 99 dac runs and the block benches, about 343 CPU-minutes in all, and the
+drawn array's configuration (DRC, LVS, extraction and the rotation bench in under a minute).
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - Wall time
-   * - ``signoff run signoff/tanphi.toml`` in the working tree (8 workers), where one conv session was cut
-       by the 20-minute time-out it then had
-     - 57.5 min, 358 CPU-minutes
-   * - ``.ci/run`` in a fresh clone with an empty HOME
-     - 58.8 min, 372 CPU-minutes (commit c18c178)
+   * - ``signoff run signoff/tanphi.toml`` in the working tree, 8 workers (commit 0b4b82a)
+     - 55 min
+   * - ``.ci/run`` in a fresh clone with an empty HOME (commit 9e79c53)
+     - 47.3 min (343 CPU-minutes)
 
-CI thus runs about twice its aim of 30 minutes. The conv time-out is 45 minutes, because the longest session
-ran for 32 minutes while sharing the machine. The open item ``conv_cpu_budget`` stands for it.
+CI stays under its limit of 100 minutes on 8 cores and over its aim of 30 minutes. The first cut's CI run took
+58.8 minutes with a schematic array, no dac rows and one ripple session a corner.

@@ -6,78 +6,107 @@ the channel filter, a constant-envelope tone near 1 MHz of 150 to 400 mV differe
 phase code at 8 MS/s. Two transconductors drive the gate lines of a weighted NMOS mirror array, which forms the
 eight projections P_k = Q cos(k 22.5 deg) - I sin(k 22.5 deg) on res_high_po loads. Eight StrongARM
 comparators turn them into a circular thermometer word, and two 5-bit current DACs at the transconductor
-outputs trim the I and Q offsets.
+outputs trim the I and Q offsets. A bandgap-type reference makes the DACs' step flat over temperature.
 
 ```
 I+ I- -- 2k, 1p --> tanphi_gm (I) --(gip gin)--+                    +--> p0p p0n --> tanphi_comp 0 --> d0
 Q+ Q- -- 2k, 1p --> tanphi_gm (Q) --(gqp gqn)--+--> tanphi_array ---+--> ...                       --> ...
                     tanphi_dac (I) --> gip gin  |                    +--> p7p p7n --> tanphi_comp 7 --> d7
                     tanphi_dac (Q) --> gqp gqn  |
-tanphi_bias --> transconductors, DACs           clk --> clkbuf_2 --> clkbuf_8 --> comparators 0 to 7
+tanphi_bias --> transconductors, tanphi_ref     clk --> clkbuf_2 --> clkbuf_8 --> comparators 0 to 7
+tanphi_ref  --> DACs
 ```
 
-The first cut of the whole converter is built and simulated on transistors. The model, the calibration and
-encoder logic, and the drawn array are not built yet; they stand in `signoff/pending`.
+The whole converter is built on transistors and closed over the corners and the mismatch set, and the mirror
+array with its loads is drawn in Magic, extracted and simulated back inside the converter. The model, the
+calibration and encoder logic with its flow, and the trim bench are not built yet; they stand in
+`signoff/pending`.
 
 ## Results
 
-Figures from the `signoff run signoff/tanphi.toml` that `.ci/run` made in a fresh clone of commit c18c178,
-all from the schematic (transistors with estimated wire loads, no layout). Limits are the specification's.
+Figures from the `signoff run` of each configuration that `.ci/run` made in a fresh clone of commit
+9e79c53. The converter benches (conv, ripple, dac, comp, array, headroom) simulate the extracted array with
+the other blocks from their schematics; the block benches (bias, startup, ref_loop) are schematic alone.
+Limits are the specification's.
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
-| function_typical: code faults at typical, 150 and 400 mV | 0 | 0 | tt | schematic |
-| function_corners: code faults at every corner, 150 and 400 mV | 0 | 0 | every corner | schematic |
-| boundary_error: worst boundary error at 150 mV | 10 deg | 0.554 deg | ff_hot | schematic |
-| boundary_error_mismatch: the same over 6 fixed-seed samples a corner | 10 deg | 3.454 deg | ff_hot, sample 5 | schematic |
-| boundary_error_stretch (gates nothing) | 6 deg | 3.454 deg | ff_hot, sample 5 | schematic |
-| ripple_shift: boundary shift under a 30 mV, 1 ns-edge supply ripple | 3 deg | 0.398 deg | tt | schematic |
-| power at typical | 0.9 mW | 0.624 mW | tt | schematic |
-| array_angle: projection angle error | 1 deg | 0.120 deg | every corner | schematic |
-| bias_startup: settling after the end of a 1 us or 1 ms ramp | 10 us | 0.454 us | ss_cold | schematic |
-| bias_loop_stability: peak loop gain | -3 dB | -7.16 dB | ss_cold | schematic |
+| function_typical: code faults at typical, 150 and 400 mV | 0 | 0 | tt | extracted array |
+| function_corners: code faults at every corner, 150 and 400 mV | 0 | 0 | every corner | extracted array |
+| boundary_error: worst boundary error at 150 mV | 10 deg | 0.710 deg | ss_cold | extracted array |
+| boundary_error_mismatch: the same over 6 fixed-seed samples a corner | 10 deg | 3.052 deg | ss_cold, sample 3 | extracted array |
+| boundary_error_stretch (gates nothing) | 6 deg | 3.052 deg | ss_cold, sample 3 | extracted array |
+| ripple_shift: boundary shift under a 30 mV, 1 ns-edge supply ripple (comparators 0 and 4) | 3 deg | 0.398 deg | ff_hot | extracted array |
+| power at typical | 0.9 mW | 0.613 mW | tt | extracted array |
+| array_angle: projection angle error, DC | 1 deg | 0.120 deg | every corner | extracted array |
+| array_angle_drawn: projection angle error at 1 MHz, array alone (`signoff/tanphi_array.toml`) | 1 deg | 0.133 deg | ff_hot | extracted |
+| bias_startup: settling after the end of a 1 us or 1 ms ramp | 10 us | 1.78 us | tt | schematic |
+| bias_loop_stability: peak loop gain | -3 dB | -7.09 dB | ff_hot | schematic |
 | residual_offset, calibration_time, enob, enob_stretch, model_agreement | | not measured | | model and logic not built (open) |
 | logic_bench, logic_reset, flow_routed, flow_setup_slack, flow_hold_slack | | not measured | | logic not built (open) |
+
+The drawn array's own configuration ends in `SIGNOFF PASS`: zero DRC errors in the kit's KLayout deck and in
+Magic's full rules, an LVS match, and its planted layout fault caught.
 
 The project's own rows, from the same run:
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
-| comparator_holds: q or qb moving during reset | 0 | 0 | every corner | schematic |
-| headroom: least device margin at 400 mV | 0 mV | 53.5 mV | ss_cold | schematic |
+| ripple_shift_pairs: the same shift for comparators 1 to 3 and 5 to 7 | 3 deg | 0.352 deg | tt, pair 3 | extracted array |
+| trim_step: DAC step, input-referred | 2.0 to 2.4 mV | 2.211 to 2.215 mV | every corner | extracted array |
+| trim_step_temperature: the same at -20 and 85 C | 2.0 to 2.4 mV | 2.210 to 2.215 mV | every corner | extracted array |
+| trim_step_spread_i, _q: sigma over mean, 30 samples | 1 % | 0.88 % | ss_cold, I | extracted array |
+| trim_step_max_i, _q: largest code step, mean plus 3 sigma | 2.8 mV | 2.371 mV | ss_cold, I | extracted array |
+| trim_reach_i_pos, _neg, _q_pos, _neg: reach less 20 mV less own offset, mean less 3 sigma | 0 mV | 6.28 mV | ff_hot, Q | extracted array |
+| trim_step_drift (stretch): step change from -20 to 85 C | 0.7 % | 0.080 % | ss_cold | extracted array |
+| comparator_holds: q or qb moving during reset, every comparator at its node's level | 0 | 0 | every corner | extracted array |
+| comparator_decides: 1 mV and 500 mV decisions read wrong | 0 | 0 | every corner | extracted array |
+| headroom: least device margin at 400 mV | 0 mV | 132.9 mV | ss_cold | extracted array |
 | bias_started: current after each ramp against the conducting point | 10 % | 0.0001 % | ss_cold | schematic |
-| bias_reference: conducting reference current | 2.5 uA | 3.88 uA | ss_cold | schematic |
-| bias_line: output current against supply | 5 %/V | 2.17 %/V | ss_cold | schematic |
-| trim_polarity: trim codes ending on a rail | 0 | 0 | every corner | schematic |
+| bias_reference: conducting reference current | 2.5 uA | 3.83 uA | ss_cold | schematic |
+| bias_line: output current against supply | 5 %/V | 0.92 %/V | ss_cold | schematic |
+| ref_startup, ref_started: trim reference after each ramp | 10 us, 10 % | 3.87 us, 0.0003 % | ss_cold | schematic |
+| ref_loop_phase_margin, ref_loop_gain_margin | 45 deg, 10 dB | 64.0 deg, 13.8 dB | ss_cold | schematic |
+| trim_polarity: trim codes ending on a rail | 0 | 0 | every corner | extracted array |
 
-The run ends in `SIGNOFF OPEN`: every row that was measured is met, and what is not built stands in
-`signoff/pending`. It is not signed off.
+The run of `signoff/tanphi.toml` ends in `SIGNOFF OPEN`: every row that was measured is met, both planted
+faults are caught, and what is not built stands in `signoff/pending`. It is not signed off. The crossings of
+the supply and temperature ranges (`make crossed`, outside CI) meet every block row but the comparator common
+mode at 1.62 V and 85 C, which is listed in `signoff/pending`.
 
 ## Tools
 
 The project needs the sign-off command `signoff`, which judges every row of `signoff/tanphi.toml` over the
-corners and the mismatch set. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
-that everything that failed stands in `signoff/pending`.
+corners and the mismatch set, and the drawn array in `signoff/tanphi_array.toml`. Only a run whose last line
+is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending`.
 
-It also needs ngspice 45 with its shared library (libngspice), xschem, the sky130A PDK under `$PDK_ROOT`,
-GNU make and Python 3.10 or newer. `make` installs the Python packages (numpy, matplotlib, pytest).
+It also needs ngspice 45 with its shared library (libngspice), xschem, Magic, KLayout with its Python module,
+the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3.10 or newer. `make` installs the Python packages
+(numpy, matplotlib, pytest).
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make demo` | Sets up, netlists the schematics, and runs the whole converter at typical on a 150 mV tone: trim search, trip points, 16 settling and 256 tone cycles. It prints the figures and every code, and writes `build/demo/codes.png`, the code against input phase. About 13 CPU-minutes. |
-| `make check` | Sets up, netlists, runs the unit tests, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`. This is what CI runs (`.ci/run`). |
+| `make demo` | Sets up, netlists the schematics, draws the array, and runs the whole converter at typical on a 150 mV tone, the nominal session alone: trim search, trip points, 16 settling and 256 tone cycles, with its progress as it runs. It prints the figures and every code, and writes `build/demo/codes.png`, the code against input phase. About 7 CPU-minutes. |
+| `make check` | Sets up, netlists, draws the array, runs the unit tests, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`. This is what CI runs (`.ci/run`). |
+| `make layout` | Draws the mirror array and its loads with `layout/tanphi_array.tcl` into `build/tanphi_array.gds`. |
+| `make layout-figure` | Draws `doc/tanphi_array_layout.png` from the built GDS with KLayout. |
+| `make crossed` | Runs each block's shortest bench at the crossings of process, supply, temperature and R and C (`corners/crossed.toml`); the results are in `doc/crossed_corners.rst`. |
 | `make review-offset` | Plants a 20 mV offset on comparator 3 in a copy of the project and runs the converter bench there. |
+| `make figures` | Draws the datasheet's plots from the conv sessions of the last `signoff run signoff/tanphi.toml`. |
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `xschem/` | The five leaf blocks as xschem schematics |
-| `spice/tanphi_core.spice` | The converter core above the leaves, with clock buffers and wire loads |
-| `benches/` | ngspice decks and the bench circuit of the converter sessions |
-| `src/tanphi/` | Python: decoding, boundaries, ENOB, the trim rule, and the converter sessions |
-| `tests/` | Unit tests of the Python code, with their inputs in `tests/cases/` |
-| `signoff/` | Sign-off configuration, the locked limits and the open items |
-| `doc/` | Datasheet, design review, failures and run times |
+| `xschem/` | The six leaf blocks as xschem schematics |
+| `spice/tanphi_core.spice` | The converter core above the leaves, with clock buffers and the wire loads outside the drawn array |
+| `layout/` | The Magic script of the drawn array and the script of its picture |
+| `benches/` | ngspice decks, loop benches and the bench circuit of the converter sessions |
+| `src/tanphi/` | Python: decoding, boundaries, ENOB, the trim rule, the converter, comparator and DAC benches |
+| `tests/` | Unit tests, with their inputs and the planted faults' patches in `tests/cases/` |
+| `signoff/` | Sign-off configurations, the locked limits and the open items |
+| `corners/` | The configuration of the crossed corners, run outside CI |
+| `doc/` | Datasheet, design review, failures, crossed corners and run times |
