@@ -210,8 +210,9 @@ Blocks
        the transconductor's degeneration, an lvt NMOS-input OTA loop with 64 to 70 deg of phase margin and 13.8
        to 15.9 dB of gain margin, and a current-limited start-up; settles within 3.9 us (schematic)
    * - tanphi_gm (two)
-     - 33.7 kOhm effective degeneration at tt (29.8 to 37.5 over corners), 1.7% from linear at 400 mV,
-       own offset 1.5 mV sigma (gm bench, schematic)
+     - 33.7 kOhm effective degeneration at tt (29.8 to 37.5 over corners), 1.1 to 2.5% from linear at
+       400 mV, own offset 1.47 to 1.51 mV sigma over 30 samples a corner (gm bench, which no row runs, by
+       ``signoff sim`` at commit 44188e8, schematic)
    * - tanphi_array
      - 260 units of 1.5/8 um, 80 kOhm loads of res_high_po 1.41 um wide, drawn in common centroid in
        218 x 147 um (32,015 um2), 394 devices in the extraction with the ring dummies

@@ -75,8 +75,9 @@ First review
      - Bisection from operating points, no trip points where no boundary figure is printed, 6 samples a
        corner.
      - The conv bench prints ``cpu_s_per_cycle`` and ``session_cpu_s``; the figures and CI's wall time are
-       in the run-time notes. The budget, revised to 1.0 s a cycle (FC5), is met by a session alone and
-       missed when eight share the machine (open item ``conv_cpu_budget``).
+       in the run-time notes. The budget, revised to 1.0 s a cycle (FC5), is met at tt in both CI runs
+       (0.92 and 0.87 s) and missed by a working-tree run at tt (1.16 s) and by sessions at ss_cold (up to
+       1.21 s), so the open item ``conv_cpu_budget`` stays.
    * - DR9
      - The input network, gate lines and node poles turn the phase by about 15 deg, so codes compared with
        the raw input phase are a sector off.
@@ -243,7 +244,7 @@ Review of the revised plan
      - The converter benches simulate Magic's own extraction, in which every drawn unit is its own device.
        The FC1 rows come from about seven operating points and two short bisections a sample, and ripple is
        split into four sessions a corner.
-     - The dac bench takes 12 to 23 CPU-seconds a run. The run-time notes record CI's wall time and
+     - The dac bench takes 21 to 45 CPU-seconds a run (both CI runs). The run-time notes record CI's wall time and
        ``cpu_s_per_cycle`` on the extracted array.
 
 Findings of this work
@@ -271,13 +272,14 @@ Findings of this work
        swapped read 247.6 deg of phase margin and passed.
      - Hides an unstable reference
      - A loop whose low-frequency phase lies beyond 90 deg is taken 360 deg lower, so it reads negative.
-     - Unit test ``test_positive_feedback_reads_negative_margins``. With the OTA inputs swapped the ref_loop
-       bench reads -112 deg at tt, and at ss_cold and ff_hot, where the operating point has latched, it stops
-       with no unity crossing. The planted fault ``reference_ota_inputs_swapped`` is caught by row
-       ``ref_started`` (startup bench, 88 to 96% from the operating point at every corner).
+     - Unit test ``test_positive_feedback_reads_negative_margins``. With the OTA inputs swapped (``signoff sim``
+       on a patched copy of commit 44188e8) the ref_loop bench reads -112 deg at tt, and at ss_cold and
+       ff_hot, where the OTA has latched and the loop gain is -23 and -27 dB, it stops with no unity crossing. The planted fault ``reference_ota_inputs_swapped`` is caught by row
+       ``ref_started`` (startup bench): after the 1 ms ramp the reference ends 88 to 96% away from its operating
+       point at every corner, while after the 1 us ramp it still reaches it (CI run of commit 44188e8).
    * - W3
-     - At 1.62 V and 85 C the 18-unit nodes drop with the PTAT array current and sit near 0.7 V, below the
-       0.9 V of the headroom table.
+     - At 1.62 V and 85 C the 18-unit nodes drop with the PTAT array current and sit at 0.81 to 0.82 V,
+       below the 0.9 V of the headroom table.
      - Comparator margin at a crossing of the ranges
      - Not fixed. The comparators still decide and hold there.
      - ``make crossed``, recorded in the crossed-corner notes; open item ``headroom_hot_low_supply``.

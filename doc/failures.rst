@@ -181,6 +181,11 @@ Figures are from the schematic.
   a negative drop across R0 in 7 of 99 runs. Fix: the bench sets every latch of its nodesets to a rail,
   loads the circuit afresh at each other temperature (a cold start, as every run makes), and judges every
   operating point by the state of the bias and the reference (V_T ln 8 across R0, both start-up nodes low).
+- **Positive feedback read as a margin.** The reference loop bench took the loop's phase at low frequency as
+  its zero, so with the OTA inputs swapped it read 247.6 deg of phase margin and passed. Fix: a loop whose
+  low-frequency phase lies beyond 90 deg is taken 360 deg lower, so it reads a negative margin (-112 deg at
+  tt). At ss_cold and ff_hot that loop latches and the bench stops with no unity crossing, so the planted fault
+  is aimed at the startup bench, where it leaves the reference 88 to 96% off after the 1 ms ramp.
 - **Code 31 from code 0.** An operating point at code 31 from the nodesets of code 0 fell back to source
   stepping at ss_cold. Fix: the far-temperature step is built from single bits, as at the corner's own
   temperature.
