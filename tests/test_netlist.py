@@ -39,5 +39,5 @@ def test_a_netlist_file_is_read(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(NETLIST)
     assert read_subcircuit(path, "first") == [".subckt first a b", "r1 a b 1k", ".ends"]
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(MeasurementError):
         read_subcircuit(tmp_path / "missing.spice", "first")

@@ -26,4 +26,6 @@ def subcircuit(lines, name):
 
 def read_subcircuit(path, name):
     """subcircuit() of the netlist file at path."""
+    if not path.is_file():
+        raise MeasurementError(f"netlist {path} missing")
     return subcircuit(logical_lines(path.read_text()), name)
