@@ -75,9 +75,9 @@ First review
      - Bisection from operating points, no trip points where no boundary figure is printed, 6 samples a
        corner.
      - The conv bench prints ``cpu_s_per_cycle`` and ``session_cpu_s``; the figures and CI's wall time are
-       in the run-time notes. The budget, revised to 1.0 s a cycle (FC5), is met at tt in both CI runs
-       (0.92 and 0.87 s) and missed by a working-tree run at tt (1.16 s) and by sessions at ss_cold (up to
-       1.21 s), so the open item ``conv_cpu_budget`` stays.
+       in the run-time notes. The budget, revised to 1.0 s a cycle (FC5), is met at tt in two CI runs
+       (0.92 and 0.87 s) and missed in a third (1.26 s, commit 81efa45), in a working-tree run (1.16 s) and
+       by sessions at other corners (up to 1.63 s), so the open item ``conv_cpu_budget`` stays.
    * - DR9
      - The input network, gate lines and node poles turn the phase by about 15 deg, so codes compared with
        the raw input phase are a sector off.
@@ -244,7 +244,7 @@ Review of the revised plan
      - The converter benches simulate Magic's own extraction, in which every drawn unit is its own device.
        The FC1 rows come from about seven operating points and two short bisections a sample, and ripple is
        split into four sessions a corner.
-     - The dac bench takes 21 to 45 CPU-seconds a run (both CI runs). The run-time notes record CI's wall time and
+     - The dac bench takes 21 to 45 CPU-seconds a run (CI runs of commits 9e79c53 and 44188e8). The run-time notes record CI's wall time and
        ``cpu_s_per_cycle`` on the extracted array.
 
 Findings of this work
