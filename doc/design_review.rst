@@ -76,8 +76,8 @@ First review
        corner.
      - The conv bench prints ``cpu_s_per_cycle`` and ``session_cpu_s``; the figures and CI's wall time are
        in the run-time notes. The budget, revised to 1.0 s a cycle (FC5), is met at tt in two CI runs
-       (0.92 and 0.87 s) and missed in a third (1.26 s, commit 81efa45), in a working-tree run (1.16 s) and
-       by sessions at other corners (up to 1.63 s), so the open item ``conv_cpu_budget`` stays.
+       (0.92 and 0.87 s) and missed in the next two (1.26 and 1.27 s, commits 81efa45 and d13d917), in a
+       working-tree run (1.16 s) and by sessions at other corners (up to 1.67 s), so the open item ``conv_cpu_budget`` stays.
    * - DR9
      - The input network, gate lines and node poles turn the phase by about 15 deg, so codes compared with
        the raw input phase are a sector off.

@@ -39,6 +39,9 @@ time a clock cycle, ``cpu_s_per_cycle``, at tt and 150 mV.
    * - The same circuit (CI run of commit 81efa45, eight sessions at once)
      - 1.26 s
      - 658 s
+   * - The same circuit (CI run of commit d13d917, eight sessions at once)
+     - 1.27 s
+     - 582 s
 
 The extraction keeps every drawn unit and the 72 ring dummies as devices of their own (394 devices against 28
 merged instances in the schematic), which doubles the tone's cost. The second decision in every static run
@@ -48,9 +51,10 @@ the CI run of commit 9e79c53 the tone took 0.70 to 1.19 s a cycle and a session 
 The budget is 1.0 s a cycle. CI's session at tt took 0.92 s in that run, inside it, but the working-tree
 run of the same circuit (commit 0b4b82a, eight sessions at once) took 1.16 s at tt, and sessions at the other
 corners and samples took up to 1.19 s in CI. The CI run of commit 44188e8 gave 0.87 s at tt and 0.72 to
-1.21 s over its 24 sessions, the most at ss_cold, and the run of commit 81efa45, with no other work of ours on
-the machine, gave 1.26 s at tt and 0.87 to 1.63 s. The same circuit moves by a factor of 1.45 at tt from one CI
-run to another, so the budget is missed and the open item ``conv_cpu_budget`` stays.
+1.21 s over its 24 sessions, the most at ss_cold. The run of commit 81efa45, with no other work of ours on
+the machine, gave 1.26 s at tt and 0.87 to 1.63 s, and the run of commit d13d917 gave 1.27 s at tt and 0.91
+to 1.67 s. The same circuit moves by a factor of 1.45 at tt from one CI run to another, so the budget is
+missed and the open item ``conv_cpu_budget`` stays.
 
 Other benches
 -------------
@@ -99,6 +103,8 @@ drawn array's configuration (DRC, LVS, extraction and the rotation bench in unde
    * - ``.ci/run`` in a fresh clone with an empty HOME (commit 81efa45, a netlist reader's error message and
        docs)
      - 55.9 min
+   * - ``.ci/run`` in a fresh clone with an empty HOME (commit d13d917, docs only)
+     - 58.1 min
 
 CI stays under its limit of 100 minutes on 8 cores and over its aim of 30 minutes. The first cut's CI run took
 58.8 minutes with a schematic array, no dac rows and one ripple session a corner.
