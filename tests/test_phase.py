@@ -199,3 +199,57 @@ def test_short_or_missing_summary_fails(name):
     from tanphi import figures
     with pytest.raises(phase.MeasurementError, match="no table"):
         figures.read_summary(CASES / name)
+
+
+# ---- encoder codes in the tone ---------------------------------------------------------------------------
+
+def encoder(words):
+    """What tanphi_encoder gives: the sector of the repaired word."""
+    return np.array([phase.sector_of_ones(phase.repair(int(word))) for word in words])
+
+
+def test_a_stuck_comparator_in_a_recorded_stream_is_counted():
+    trips, _, _ = expected()
+    samples = phase.sample(phase.read_record(CASES / "ramp.txt"))
+    rotation, _ = phase.remove_rotation(phase.boundaries(samples.phase, samples.projections, trips))
+    assert phase.code_faults(samples.words, samples.phase, rotation, encoder(samples.words)) == 0
+
+    # d3 stuck high: a valid word only in sectors 3 to 10, so half the record's other words are invalid
+    stuck = samples.words | (1 << 3)
+    wrong = sum(not phase.is_valid(int(word)) for word in stuck)
+    assert 20 <= wrong <= 36
+    assert phase.code_faults(stuck, samples.phase, rotation, encoder(stuck)) >= wrong
+
+
+def test_sector_errors_come_from_the_codes():
+    trips, _, _ = expected()
+    samples = phase.sample(phase.read_record(CASES / "ramp.txt"))
+    rotation, _ = phase.remove_rotation(phase.boundaries(samples.phase, samples.projections, trips))
+    codes = encoder(samples.words)
+    codes[5] = (codes[5] + 3) % 16
+    codes[40] = (codes[40] + 15) % 16  # one sector off is allowed
+    assert phase.code_faults(samples.words, samples.phase, rotation, codes) == 1
+    assert phase.encoder_mismatches(samples.words, codes) == 2
+    with pytest.raises(phase.MeasurementError):
+        phase.code_faults(samples.words, samples.phase, rotation, codes[:-1])
+
+
+def test_mismatches_leave_words_beyond_repair_aside():
+    words = [phase.code_word(3), 0b01010101, phase.code_word(3) ^ 1 << 1]
+    assert phase.encoder_mismatches(words, [3, 9, 3]) == 0
+    assert phase.encoder_mismatches(words, [4, 9, 2]) == 2
+
+
+def test_codes_are_read_a_cycle_after_their_decision():
+    period, vdd = 125e-9, 1.8
+    time = np.arange(0, 6 * period, 1e-9)
+    clock = np.where((time % period) < period / 2, vdd, 0.0)
+    # code register takes the value n + 5 at the rising edge that ends cycle n
+    value = np.floor(time / period).astype(int) + 4
+    bits = np.column_stack([vdd * ((value >> k) & 1) for k in range(4)])
+    edges = np.array([1, 2, 3]) * period + 0.1e-9
+    assert list(phase.read_codes(time, clock, bits, edges, vdd)) == [6, 7, 8]
+    with pytest.raises(phase.MeasurementError):
+        phase.read_codes(time, clock, bits, np.array([5.5 * period]), vdd)
+    with pytest.raises(phase.MeasurementError):
+        phase.read_codes(time, clock, 0.5 * bits + 0.2, edges, vdd)

@@ -43,6 +43,7 @@ PROJECTIONS = [(f"xcore.p{k}p", f"xcore.p{k}n") for k in range(phase.COMPARATORS
 OUTPUTS = [f"d{k}" for k in range(phase.COMPARATORS)]
 CLOCK = "xcore.clk_comp"
 SUPPLY_CURRENT = "vsupply#branch"
+CODE_NODES = [f"code{k}" for k in range(4)]
 
 
 def command(main, name):
@@ -93,6 +94,8 @@ class Converter:
         self.codes = [0, 0]
         self.first_edge = FIRST_EDGE
         self.fallbacks = 0
+        self.with_logic = False
+        self.codes_read = None
         self.cpu = {}
         self.runs = {}
         self.session = Session(self.folder / "ngspice.log")
@@ -104,13 +107,16 @@ class Converter:
     extra_saves = ()
     latches_at_rail = False
 
-    def reseed(self):
+    def reseed(self, logic=None):
         """Find the operating point at the present codes with no input, and load the circuit again with every node
         voltage of it as a .nodeset.
 
         ngspice starts every operating point from the nodesets, and from nodesets of other trim codes its Newton
         iteration fails and falls back to gmin stepping, which costs about 10 s. The seed in the header keeps the
         mismatch draw the same when the circuit is loaded again.
+
+        With logic, the path of a compiled image of tanphi_digital, the circuit comes back with the logic in Icarus
+        beside it, for the tone alone (see load_logic).
         """
         self.session.command("save all")
         self.static_input(0.0, 0.0)
@@ -123,7 +129,7 @@ class Converter:
                 high = start[name] >= start[f"xcore.db{k}"]
                 start[name], start[f"xcore.db{k}"] = (self.vdd, 0.0) if high else (0.0, self.vdd)
         saved = [name for pair in PROJECTIONS for name in pair] + OUTPUTS + [CLOCK, "src_ip", "src_in", "src_qp", "src_qn"]
-        saved += list(self.extra_saves)
+        saved += list(self.extra_saves) + (list(CODE_NODES) if logic else [])
         # KLU refuses a nodeset on a node that only voltage sources touch, which the bench's source nodes are.
         driven = {"vdd", "vdd_dc", "cm", "src_ip", "src_in", "src_qp", "src_qn", "clk_src"}
         nodesets = [".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in start.items()
@@ -131,10 +137,13 @@ class Converter:
         codes = [f"alter vt{path}{bit} dc = {self.vdd if code >> bit & 1 else 0}"
                  for path, code in zip("iq", self.codes) for bit in range(search.CODE_BITS)]
         self.session.source(self._deck("converter.sp", [
-            ".save " + " ".join(f"v({name})" for name in saved) + " i(vsupply)", ".option noinit klu gminsteps=10", *nodesets]))
+            ".save " + " ".join(f"v({name})" for name in saved) + " i(vsupply)", ".option noinit klu gminsteps=10", *nodesets,
+            *(self.logic_lines(logic) if logic else [])]))
         for line in codes:
             self.session.command(line)
         self.first_edge = FIRST_EDGE
+        if logic:
+            return start
 
         # The same operating point again, from the nodesets: a changed mismatch draw would show here
         self.static_input(0.0, 0.0)
@@ -146,6 +155,32 @@ class Converter:
         if moved > 1e-4:
             raise SimulationError(f"the circuit loaded again moved a projection node by {moved * 1e3:.3f} mV")
         return start
+
+    def logic_lines(self, image):
+        """tanphi_digital in Icarus on the comparators' outputs and the clock pin, its code brought back as voltages.
+
+        Reset is held for the first clock cycle, so no unknown state reaches the code register.
+        """
+        half = self.vdd / 2
+        return [
+            f"vreset reset 0 pwl(0 0 {FIRST_EDGE + PERIOD:.6g} 0 {FIRST_EDGE + PERIOD + 1e-9:.6g} {self.vdd})",
+            f".model logic_in adc_bridge(in_low={half:.4g} in_high={half:.4g})",
+            f".model logic_out dac_bridge(out_low=0 out_high={self.vdd:.4g} out_undef={half:.4g} t_rise=1n t_fall=1n)",
+            f'.model logic_image d_cosim simulation="ivlng" sim_args=["{image}"]',
+            "alogic_in [clk reset d7 d6 d5 d4 d3 d2 d1 d0] [l_clk l_reset l_d7 l_d6 l_d5 l_d4 l_d3 l_d2 l_d1 l_d0] logic_in",
+            "alogic [l_clk l_reset l_d7 l_d6 l_d5 l_d4 l_d3 l_d2 l_d1 l_d0] [l_c3 l_c2 l_c1 l_c0 l_i4 l_i3 l_i2 l_i1 l_i0"
+            " l_q4 l_q3 l_q2 l_q1 l_q0 l_done] logic_image",
+            "alogic_out [l_c3 l_c2 l_c1 l_c0] [code3 code2 code1 code0] logic_out"]
+
+    def load_logic(self, image):
+        """Load the circuit once more with the logic beside it, for the tone.
+
+        d_cosim starts Icarus each time an analysis sets the circuit up, and a second start in one process is
+        undefined, so the tone must be the one analysis after this. The check that the mismatch draw is kept is
+        left out for the same reason; every earlier load in the session made it.
+        """
+        self.reseed(logic=image)
+        self.with_logic = True
 
     def _deck(self, name, lines):
         deck = self.folder / name
@@ -248,11 +283,15 @@ class Converter:
         stop = FIRST_EDGE + (SETTLE_CYCLES + RECORD_CYCLES) * PERIOD - 20e-9
         names = ["time", CLOCK, "src_ip", "src_in", "src_qp", "src_qn", SUPPLY_CURRENT] \
             + [name for pair in PROJECTIONS for name in pair] + OUTPUTS
-        cpu, values = self._transient(TONE_STEP, stop, names, TONE_STEP_CAP)
+        # The logic's code for the last decision appears a cycle later
+        logic = CODE_NODES if self.with_logic else []
+        cpu, values = self._transient(TONE_STEP, stop + (PERIOD if logic else 0), names + logic, TONE_STEP_CAP)
         self.cpu["tone"] = cpu
         t = values["time"]
         begin = FIRST_EDGE + (SETTLE_CYCLES - 0.5) * PERIOD
-        kept = t >= begin
+        if logic:
+            self.codes_read = (t, values[CLOCK], np.column_stack([values[name] for name in CODE_NODES]))
+        kept = (t >= begin) & (t <= stop)
         record = phase.Record(
             self.vdd, RECORD_CYCLES, t[kept], values[CLOCK][kept],
             (values["src_ip"] - values["src_in"])[kept], (values["src_qp"] - values["src_qn"])[kept],

@@ -1,4 +1,5 @@
 import re
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -7,6 +8,8 @@ import numpy as np
 
 from . import phase
 from .bench import BOUNDARY_AMPLITUDE, RECORD_CYCLES, SETTLE_CYCLES, Converter, command, environment
+from .logic import SOURCES
+from .ngspice import SimulationError
 
 
 def progress(text):
@@ -33,6 +36,18 @@ class ToneProgress:
             progress(f"tone cycle {self.reported} of {self.cycles}")
 
 
+def compile_logic(folder, root):
+    """tanphi_digital compiled for Icarus, as d_cosim loads it."""
+    image = folder / "tanphi_digital.vvp"
+    log = folder / "logic_build.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["iverilog", "-g2012", "-o", str(image), *[str(root / name) for name in SOURCES]],
+                              stdout=stream, stderr=subprocess.STDOUT)
+    if done.returncode or not image.is_file():
+        raise SimulationError(f"the logic does not compile for the tone, see {log}")
+    return image
+
+
 def main():
     started = time.process_time()
     folder = Path(environment("SIGNOFF_DIR"))
@@ -52,6 +67,7 @@ def main():
             progress(f"comparator {k} trips at {trips[k] * 1e3:+.3f} mV, {flips[k]:.2f} deg")
     converter.keep_nearer(trim, trips)
     progress(f"trim codes kept: I {trim.codes[0]} Q {trim.codes[1]}")
+    converter.load_logic(compile_logic(folder, Path.cwd()))
     converter.session.on_status = ToneProgress(SETTLE_CYCLES + RECORD_CYCLES)
     record, power_mw = converter.tone(amplitude)
     converter.session.on_status = None
@@ -63,7 +79,9 @@ def main():
     samples = phase.sample(phase.read_record(path))
     found = phase.boundaries(samples.phase, samples.projections, trips)
     rotation, residuals = phase.remove_rotation(found)
-    faults = phase.code_faults(samples.words, samples.phase, rotation)
+    codes = phase.read_codes(*converter.codes_read[:2], converter.codes_read[2], samples.edges, converter.vdd)
+    faults = phase.code_faults(samples.words, samples.phase, rotation, codes)
+    mismatches = phase.encoder_mismatches(samples.words, codes)
     enob = phase.phase_enob(phase.phase_errors(samples.words, samples.phase, rotation))
     worst_index, worst_error = phase.worst(residuals)
     session_cpu = time.process_time() - started
@@ -79,6 +97,7 @@ def main():
             summary.write(f"{j:8d} {found[j]:10.3f} {residuals[j]:10.3f}\n")
 
     print(f"code_faults = {faults}")
+    print(f"encoder_mismatches = {mismatches}")
     if with_boundaries:
         print(f"boundary_err_deg = {abs(worst_error):.4f}")
         print(f"worst_boundary = {worst_index}")

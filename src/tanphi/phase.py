@@ -217,17 +217,49 @@ def remove_rotation(found):
     return rotation, wrap(errors - rotation)
 
 
-def code_faults(words, phase, rotation):
-    """Invalid words, and codes more than one sector from the input phase less the common rotation."""
+def code_faults(words, phase, rotation, codes=None):
+    """Invalid words, and codes more than one sector from the input phase less the common rotation.
+
+    With the encoder's codes given, sectors are judged from them; invalid words still count from the word.
+    """
     ideal = sector_of_phase(np.asarray(phase) - rotation)
+    codes = [sector_of_ones(int(word)) if is_valid(int(word)) else None for word in words] if codes is None else codes
+    if len(codes) != len(words) or len(ideal) != len(words):
+        raise MeasurementError(f"{len(words)} words, {len(codes)} codes and {len(ideal)} phases")
     faults = 0
-    for word, sector in zip(words, ideal):
+    for word, code, sector in zip(words, codes, ideal):
         if not is_valid(int(word)):
             faults += 1
             continue
-        distance = abs(sector_of_ones(int(word)) - int(sector)) % SECTORS
+        distance = abs(int(code) - int(sector)) % SECTORS
         faults += min(distance, SECTORS - distance) > 1
     return faults
+
+
+def encoder_mismatches(words, codes):
+    """Samples whose encoder code differs from the product decode of the same word (words beyond repair aside)."""
+    if len(codes) != len(words):
+        raise MeasurementError(f"{len(words)} words and {len(codes)} codes")
+    expected = [decode(int(word)) for word in words]
+    return sum(sector is not None and sector != int(code) for sector, code in zip(expected, codes))
+
+
+def read_codes(time, clk, bits, edges, vdd):
+    """The encoder's code for each decision: its register, clocked by the next rising edge, read at the falling
+    edge after that one. bits holds code[0] to code[3] as voltages."""
+    rising = crossings(time, clk, SAMPLE_FRACTION * vdd, True)
+    falling = crossings(time, clk, WORD_FRACTION * vdd, False)
+    reads = []
+    for edge in edges:
+        later = rising[rising > edge + 1e-12]
+        after = falling[falling > later[0]] if len(later) else []
+        if not len(after):
+            raise MeasurementError(f"no encoder code after the decision at {edge * 1e9:.1f} ns")
+        reads.append(after[0])
+    levels = np.column_stack([np.interp(reads, time, bits[:, k]) for k in range(bits.shape[1])])
+    if np.any(np.abs(levels - 0.5 * vdd) < 0.25 * vdd):
+        raise MeasurementError("an encoder output is between the rails where it is read")
+    return ((levels > 0.5 * vdd) * (1 << np.arange(bits.shape[1]))).sum(axis=1).astype(int)
 
 
 def phase_errors(words, phase, rotation):
