@@ -14,7 +14,7 @@ all: netlist
 
 # SET-UP
 setup:
-	$(PYTHON) -m pip install -q --disable-pip-version-check -e ".[plot,test]"
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e ".[plot,test,logic]"
 	@mkdir -p $(HOME)/.xschem
 
 # SCHEMATICS TO SPICE

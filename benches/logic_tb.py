@@ -52,7 +52,7 @@ def codes_of(dut):
     return int(dut.trim_i.value), int(dut.trim_q.value)
 
 
-async def calibrate(dut, tone, stuck=None, limit=CAL_CYCLES + 100):
+async def calibrate(dut, tone, stuck=None, limit=CAL_CYCLES + 100, trace=None):
     """Drive the tone's words on every rising edge until cal_done. Returns the cycles since reset and the codes.
 
     With stuck = (d0, d4), those two bits are held for the first STUCK_CYCLES, as a bias that has not started
@@ -65,6 +65,8 @@ async def calibrate(dut, tone, stuck=None, limit=CAL_CYCLES + 100):
             word = (word & ~0x11) | stuck[0] | stuck[1] << 4
         dut.d.value = word
         await ReadOnly()
+        if trace is not None and (not trace or trace[-1][1:] != codes_of(dut)):
+            trace.append((cycle, *codes_of(dut)))
         if dut.cal_done.value == 1:
             return cycle, codes_of(dut)
     return None, codes_of(dut)
@@ -169,7 +171,12 @@ async def calibration_time_on_the_tone(dut):
     clock(dut)
     parameters = bench_parameters()
     await start(dut)
-    cycles, _ = await calibrate(dut, model.Tone(parameters, AMPLITUDE, injected=(0.02, 0.02), seed=3))
+    trace = []
+    cycles, _ = await calibrate(dut, model.Tone(parameters, AMPLITUDE, injected=(0.02, 0.02), seed=3), trace=trace)
     failed = cycles is None
+    # Trim codes against time, for the datasheet
+    folder = Path(os.environ.get("LOGIC_OUT", "."))
+    lines = ["cycle trim_i trim_q"] + [" ".join(str(value) for value in entry) for entry in trace + [(cycles, *trace[-1][1:])]]
+    (folder / "calibration_trace.txt").write_text("\n".join(lines) + "\n")
     time_ms = (cycles or CAL_CYCLES + 100) * PERIOD_NS * 1e-6
     record("time", 1, int(failed), cal_time_ms=time_ms)
