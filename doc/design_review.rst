@@ -61,7 +61,9 @@ First review
      - A first window 16 cycles after reset counts 64 samples of stuck d0 and d4 and leaves 7.9 mV.
      - Fails residual_offset in the product
      - A hold-off of 2048 cycles after reset.
-     - Open: the logic bench case with d0 and d4 stuck for 10 us comes with the logic.
+     - Logic bench test ``sign_comparators_stuck_after_reset``: d0 and d4 held at 11, 00 and 10 for the
+       first 80 cycles (10 us) give the same codes as the clean start. Row ``logic_bench``
+       (``signoff sim signoff/tanphi.toml logic``, commit 8af3f97: 0 failures, 1.804 ms).
    * - DR7
      - A settle time counted from 90% of a 1 ms ramp measures line regulation, and a strong-inversion
        beta multiplier with K = 4 has -3.5 to -2.8 dB of loop gain.
@@ -231,12 +233,17 @@ Review of the revised plan
      - Weakens the function rows
      - Invalid words still count from d[7:0], sector errors from code[3:0], and encoder mismatches are
        printed apart.
-     - Open: comes with the logic.
+     - conv prints ``code_faults`` (invalid words from d[7:0], sector errors from the encoder's code[3:0] read
+       at the falling edge after the register takes it) and ``encoder_mismatches``. Unit test
+       ``test_a_stuck_comparator_in_a_recorded_stream_is_counted`` holds d3 high in a recorded stream and
+       sees every invalid word counted although the encoder's codes stay within a sector.
    * - RV4
      - Each analysis in a session with d_cosim calls vvp_init again, which libvvp leaves undefined.
      - Crash or undefined state once the encoder is in conv
      - The deck with d_cosim is loaded only for the tone.
-     - Open: comes with the logic.
+     - conv loads tanphi_digital through d_cosim for the tone alone, with no operating point after the load.
+       At tt (``signoff sim signoff/tanphi.toml conv --corner tt --at amp=0.15 --samples 0``, commit
+       0ddc49e): 0 code faults, 0 encoder mismatches, 0.69 deg. The other corners run in CI.
    * - RV5
      - The extracted array keeps every unit, a merged extraction would give a share one unit's mismatch, and
        the FC1 sample rows and a swept ripple bring CI near its limit.
