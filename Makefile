@@ -8,7 +8,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup netlist layout layout-figure check demo review-offset figures crossed clean
+.PHONY: all setup netlist layout layout-figure check demo review-offset figures crossed tone-scan clean
 
 all: netlist
 
@@ -102,3 +102,9 @@ crossed: netlist
 	signoff run corners/crossed.toml -j 4 > build/crossed.log 2>&1; status=$$?; cat build/crossed.log; \
 	signoff sim corners/crossed.toml gm -j 2 --out build/signoff/crossed.gm > build/crossed_gm.log 2>&1 \
 	  || status=1; cat build/crossed_gm.log; exit $$status
+
+# CALIBRATION TONE
+# The calibration's count error against tone frequency, from the model, outside CI (about 40 s). The table,
+# its summary and a plot go to build/tone_scan; doc/tone_scan.rst keeps the figures of the last run.
+tone-scan:
+	PYTHONPATH=src $(PYTHON) -m tanphi.tone_scan build/tone_scan

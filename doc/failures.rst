@@ -189,3 +189,17 @@ Figures are from the schematic.
 - **Code 31 from code 0.** An operating point at code 31 from the nodesets of code 0 fell back to source
   stepping at ss_cold. Fix: the far-temperature step is built from single bits, as at the corner's own
   temperature.
+
+Trim bench and calibration tone
+-------------------------------
+
+- **Tone at a sharp minimum.** The calibration tone of 0.12105 of the clock came from a quick scan, and the
+  fine scan shows it is a lucky point: 0.38 mV of count error there, 2.51 mV 20 Hz above it, and a median of
+  0.96 mV over +-150 kHz. No tone near 1 MHz has a flat error. Fix: none in the logic yet. The tone is kept,
+  it must be locked to the clock's crystal, and the trim bench also runs tones 100 Hz either side of it.
+- **Cases lost in the test folder.** cocotb runs its test in the run folder, so the bench's cases, given by a
+  relative path, were not found and the test failed at 0 ns. Fix: the bench hands cocotb absolute paths.
+- **Icarus time.** Every calibration costs about 0.6 s of Icarus CPU as its own instance in one wrapper
+  (14432 cycles), whatever the number of instances, so 420 cases took 250 s. Fix: 252 cases (three start
+  phases, own offsets only at +-3 sigma), about 130 s, and the words of all parts are made in one numpy call
+  a cycle.
