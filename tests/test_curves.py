@@ -26,3 +26,15 @@ def test_enob_falls_with_offsets_at_small_amplitude():
     parameters.trips = parameters.trips + 0.01  # 10 mV on every comparator
     curve = curves.enob_curve(parameters, [0.15, 0.4])
     assert curve[0] < curve[1] < 4.0
+
+
+def test_residual_table_reads_both_paths():
+    injected, left = curves.read_residuals(CASES / "trim_residuals.txt")
+    assert injected.tolist() == [[20.0, -20.0], [-4.6, 9.8]]
+    assert left.tolist() == [[0.9, -1.25], [-0.4, 0.3]]
+
+
+@pytest.mark.parametrize("name", ["trim_residuals_short.txt", "calibration_trace.txt", "no_such_table.txt"])
+def test_bad_residual_table_fails(name):
+    with pytest.raises(MeasurementError):
+        curves.read_residuals(CASES / name)

@@ -7,9 +7,11 @@ from . import model
 from .bench import command
 from .phase import MeasurementError
 from .plot import finish
+from .trim import RESIDUALS_HEADER
 
 AMPLITUDES = np.linspace(0.1, 0.5, 17)
 TRACE_HEADER = "cycle trim_i trim_q"
+RESIDUALS_COLUMNS = RESIDUALS_HEADER.split()
 CLOCK_HZ = 8e6
 
 
@@ -32,6 +34,23 @@ def read_trace(path):
     return table[:, 0], table[:, 1], table[:, 2]
 
 
+def read_residuals(path):
+    """(injected, residual) in mV, I then Q, from the trim bench's table of cases."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: table of residuals missing")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != RESIDUALS_COLUMNS:
+        raise MeasurementError(f"{path}: columns are not {' '.join(RESIDUALS_COLUMNS)}")
+    try:
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise MeasurementError(f"{path}: garbled line") from None
+    if table.ndim != 2 or table.shape[1] != len(RESIDUALS_COLUMNS) or not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: rows of {len(RESIDUALS_COLUMNS)} finite numbers needed")
+    return table[:, 0:2], table[:, 5:7]
+
+
 def enob_curve(parameters, amplitudes=AMPLITUDES):
     return np.array([model.enob(parameters, amplitude) for amplitude in amplitudes])
 
@@ -48,9 +67,10 @@ def plot(png, title, draw, **legend):
 
 def main():
     parser = argparse.ArgumentParser(description="Datasheet curves from the model and the logic bench")
-    parser.add_argument("kind", choices=["enob", "calibration"])
+    parser.add_argument("kind", choices=["enob", "calibration", "residual"])
     parser.add_argument("png", type=Path)
-    parser.add_argument("inputs", nargs="+", help="enob: LABEL=parameters.json; calibration: a trace")
+    parser.add_argument("inputs", nargs="+",
+                        help="enob: LABEL=parameters.json; calibration: a trace; residual: LABEL=residuals.txt")
     parser.add_argument("--title", required=True)
     arguments = parser.parse_args()
 
@@ -72,6 +92,25 @@ def main():
             axes.set_ylim(3.0, 4.1)
 
         plot(arguments.png, arguments.title, draw, fontsize=7, loc="lower right")
+    elif arguments.kind == "residual":
+        series = []
+        for entry in arguments.inputs:
+            label, _, path = entry.partition("=")
+            injected, left = read_residuals(path)
+            series.append((label, injected, left))
+            print(f"{label}: {len(left)} cases, worst {np.max(np.abs(left)):.3f} mV")
+
+        def draw(axes):
+            for number, (label, injected, left) in enumerate(series):
+                axes.plot(injected[:, 0], left[:, 0], "o", color=f"C{number}", markersize=3, alpha=0.5, label=f"{label} I")
+                axes.plot(injected[:, 1], left[:, 1], "x", color=f"C{number}", markersize=3, alpha=0.5, label=f"{label} Q")
+            for limit in (-2, 2):
+                axes.axhline(limit, color="C3", linewidth=0.8, linestyle="--")
+            axes.set_xlabel("injected offset (mV)")
+            axes.set_ylabel("residual after trim (mV)")
+            axes.set_ylim(-2.5, 2.5)
+
+        plot(arguments.png, arguments.title, draw, fontsize=7, ncol=3, loc="lower center")
     else:
         cycles, code_i, code_q = read_trace(arguments.inputs[0])
         time_ms = cycles / CLOCK_HZ * 1e3

@@ -29,6 +29,7 @@ INPUT_NOISE = 0.3e-3
 SEED = 20261221
 CAL_CYCLES = 2048 + 6 * (16 + 2048)
 PATHS = dac.PATHS
+RESIDUALS_HEADER = "injected_i_mv injected_q_mv shift_i_mv shift_q_mv tone_hz residual_i_mv residual_q_mv"
 
 
 # ---- CORNER TABLES --------------------------------------------------------------------------------------
@@ -299,6 +300,14 @@ def main():
     worse = max(range(len(others)), key=lambda k: abs(drift[k][0]))
     drift_value, drift_index = drift[worse]
     rails = sum(code in (0, model.CODES - 1) for pair in codes for code in pair)
+
+    # Every case's residuals, for the datasheet
+    with open(folder / "residuals.txt", "w") as table_file:
+        table_file.write(RESIDUALS_HEADER + "\n")
+        for case, pair in zip(cases_run, codes):
+            left = residuals(here, case, pair)
+            table_file.write(f"{1e3 * case.injected[0]:.3f} {1e3 * case.injected[1]:.3f} {1e3 * case.shift[0]:.3f} "
+                             f"{1e3 * case.shift[1]:.3f} {case.tone_hz:.1f} {1e3 * left[0]:.4f} {1e3 * left[1]:.4f}\n")
 
     for table in [here, *others]:
         label = f"{'m' if table.celsius < 0 else ''}{abs(table.celsius):g}c"
