@@ -8,7 +8,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup netlist layout layout-figure check demo review-offset figures crossed clean
+.PHONY: all setup netlist layout layout-figure flow check demo review-offset figures crossed clean
 
 all: netlist
 
@@ -40,6 +40,11 @@ build/tanphi_array.gds: layout/tanphi_array.tcl
 # Picture of the built GDS for the docs, committed.
 layout-figure: build/tanphi_array.gds
 	$(PYTHON_EXE) layout/picture.py $< $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/tanphi_array_layout.png
+
+# LOGIC FLOW
+# The stock OpenROAD flow on sky130hd and our timing at its slow and fast views (about 15 minutes on 2 cores).
+flow:
+	flow/run.sh build/flow
 
 clean:
 	rm -rf build

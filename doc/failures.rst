@@ -189,3 +189,14 @@ Figures are from the schematic.
 - **Code 31 from code 0.** An operating point at code 31 from the nodesets of code 0 fell back to source
   stepping at ss_cold. Fix: the far-temperature step is built from single bits, as at the corner's own
   temperature.
+
+Logic flow
+----------
+
+- **Hold buffers from the setup uncertainty.** The first constraints set one clock uncertainty of 0.5 ns for
+  setup and hold alike, so the repair after clock tree synthesis found 103 hold misses of up to 0.19 ns at the
+  fast view and inserted 149 delay buffers (20 % more area). Fix: 0.5 ns for setup and 0.1 ns for hold. The
+  tree's skew at 8 MHz needs no more, and the repair then found no hold miss.
+- **Work folder emptied with sources in it.** The flow script empties its work folder before each run, and a
+  trial run given a source folder as its work folder deleted it. Fix: the script takes only a new or empty
+  folder, or one that it marked as its own on an earlier run.
