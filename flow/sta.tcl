@@ -12,8 +12,12 @@ read_spef $::env(FLOW_RESULTS)/6_final.spef
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
+# An unclocked or unconstrained endpoint would drop out of the worst slack unseen
+if {![check_setup -verbose]} {
+  error "check_setup found paths that this timing does not cover"
+}
+
 # DETAIL FOR THE LOG
-check_setup -verbose
 report_checks -path_delay max -format full_clock_expanded -fields {slew cap fanout} -digits 3
 report_checks -path_delay min -format full_clock_expanded -fields {slew cap fanout} -digits 3
 
