@@ -67,7 +67,7 @@ Results
 -------
 
 These come from ``signoff sim signoff/tanphi.toml flow --corner tt`` (the flow's own slow and fast views,
-routed layout with extracted parasitics). Two runs of the same files gave the same figures.
+routed layout with extracted parasitics). Five runs of the same files gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,7 @@ routed layout with extracted parasitics). Two runs of the same files gave the sa
    * - Die
      - 130.7 x 130.7 um
    * - Wall time on 2 cores
-     - 3.3 to 3.7 min, bench included
+     - 3.1 to 4.4 min over five runs (4.2 to 6.0 CPU-min)
 
 The worst setup path runs from ``d[6]`` to its falling-edge register, so it has half a period less the 20 ns
 input delay. The worst hold path is between two registers of the calibration at the fast view, and the repair
