@@ -203,3 +203,14 @@ Trim bench and calibration tone
   (14432 cycles), whatever the number of instances, so 420 cases took 250 s. Fix: 252 cases (three start
   phases, own offsets only at +-3 sigma), about 130 s, and the words of all parts are made in one numpy call
   a cycle.
+
+Logic flow
+----------
+
+- **Hold buffers from the setup uncertainty.** The first constraints set one clock uncertainty of 0.5 ns for
+  setup and hold alike, so the repair after clock tree synthesis found 103 hold misses of up to 0.19 ns at the
+  fast view and inserted 149 delay buffers (20 % more area). Fix: 0.5 ns for setup and 0.1 ns for hold. The
+  tree's skew at 8 MHz needs no more, and the repair then found no hold miss.
+- **Work folder emptied with sources in it.** The flow script empties its work folder before each run, and a
+  trial run given a source folder as its work folder deleted it. Fix: the script takes only a new or empty
+  folder, or one that it marked as its own on an earlier run.
