@@ -189,3 +189,28 @@ Figures are from the schematic.
 - **Code 31 from code 0.** An operating point at code 31 from the nodesets of code 0 fell back to source
   stepping at ss_cold. Fix: the far-temperature step is built from single bits, as at the corner's own
   temperature.
+
+Model bench
+-----------
+
+Failures met while building the ``model`` bench, which fills the phase model from operating points, trip
+points and ``.noise`` of the whole core at the corner. Figures are from ``signoff sim signoff/tanphi.toml
+model`` with the extracted array and the other blocks from their schematics.
+
+- **Device noise missed by the check.** ngspice names a resistor's noise vector ``onoise_r.NAME`` but a
+  MOSFET's ``onoise.m.NAME``, so a check that read only ``onoise_*`` vectors never saw a transistor, and the
+  kit's negative thermal noise of a fully-on nfet_g5v0d10v5 would have passed it. Fix: every ``onoise*``
+  vector but the total is checked for a negative or unfinished density.
+- **Noise source without an AC value.** ``.noise`` stops with "ac input not found" on a source that has no AC
+  magnitude, and the bench's I and Q sources have none. Fix: the bench sets the magnitude of the one source it
+  refers to and clears it afterwards.
+- **Trip search too narrow for the model.** The converter session's search spans +-12 deg. A common input
+  offset beyond the trim's reach carries the flips out of it: with the 32 mV that the planted transconductor
+  fault leaves on I and Q, the model puts flips up to 17 deg from their boundaries at 150 mV, and the run
+  would stop instead of giving the model its figure. Fix: the model bench searches +-45 deg in 11 steps
+  (0.04 deg). Each comparator's bit changes once inside that window.
+- **Own offsets from the DAC bench's trip search.** That search is centred on the input that brings P4 and P0
+  to zero, without the comparator, and spans +-12 mV. A comparator with a systematic offset above about
+  18 mV stops it with no flip. The design's comparators stay far below that (1.5 mV sigma), so the search
+  stands, and the model bench checks its result against the offsets from the node levels and the trip points
+  (within 0.5 mV). The planted fault of the model is therefore placed in the transconductor.

@@ -108,6 +108,18 @@ def test_a_trip_point_moves_both_boundaries_of_its_comparator_apart():
     assert found[11] == pytest.approx(247.5 - shift)
 
 
+def test_a_projection_offset_acts_as_a_trip_point_of_the_other_sign():
+    parameters = untrimmed()
+    parameters.projection_offsets = np.zeros(8)
+    parameters.projection_offsets[3] = -0.01
+    a, b = parameters.coefficients()
+    found = model.boundaries(a, b, model.node_offsets(parameters, (0, 0)), np.zeros(8), AMPLITUDE)
+    shift = math.degrees(math.asin(0.01 / AMPLITUDE))
+    assert found[3] == pytest.approx(67.5 + shift)
+    assert found[11] == pytest.approx(247.5 - shift)
+    assert found[2] == pytest.approx(45.0)
+
+
 def test_trim_removes_an_injected_offset_to_half_a_step():
     parameters = model.ideal()
     codes = model.nearest_codes(parameters, injected=(0.012, -0.017))

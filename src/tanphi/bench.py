@@ -40,6 +40,7 @@ TONE_STEP = 2.5e-9
 TONE_STEP_CAP = 5e-9
 
 PROJECTIONS = [(f"xcore.p{k}p", f"xcore.p{k}n") for k in range(phase.COMPARATORS)]
+GATE_LINES = [("xcore.gip", "xcore.gin"), ("xcore.gqp", "xcore.gqn")]  # I, Q
 OUTPUTS = [f"d{k}" for k in range(phase.COMPARATORS)]
 CLOCK = "xcore.clk_comp"
 SUPPLY_CURRENT = "vsupply#branch"
@@ -122,12 +123,14 @@ class Converter:
             for k, name in enumerate(OUTPUTS):
                 high = start[name] >= start[f"xcore.db{k}"]
                 start[name], start[f"xcore.db{k}"] = (self.vdd, 0.0) if high else (0.0, self.vdd)
-        saved = [name for pair in PROJECTIONS for name in pair] + OUTPUTS + [CLOCK, "src_ip", "src_in", "src_qp", "src_qn"]
+        saved = [name for pair in PROJECTIONS + GATE_LINES for name in pair] + OUTPUTS
+        saved += [CLOCK, "src_ip", "src_in", "src_qp", "src_qn"]
         saved += list(self.extra_saves)
         # KLU refuses a nodeset on a node that only voltage sources touch, which the bench's source nodes are.
         driven = {"vdd", "vdd_dc", "cm", "src_ip", "src_in", "src_qp", "src_qn", "clk_src"}
         nodesets = [".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in start.items()
                                            if name not in driven and not name.startswith("trim_"))]
+        self.nodesets = nodesets
         codes = [f"alter vt{path}{bit} dc = {self.vdd if code >> bit & 1 else 0}"
                  for path, code in zip("iq", self.codes) for bit in range(search.CODE_BITS)]
         self.session.source(self._deck("converter.sp", [
@@ -312,14 +315,14 @@ class Converter:
         self.set_codes(*chosen)
         return trim
 
-    def trip_points(self, decisions=READ_DECISIONS):
-        """Each comparator's trip point: bisect its flip in static phase over +-12 deg around its boundary.
+    def trip_points(self, decisions=READ_DECISIONS, window=TRIP_WINDOW_DEG, steps=TRIP_STEPS):
+        """Each comparator's trip point: bisect its flip in static phase over +-window deg around its boundary.
 
         Returns the differential projection at the flip (V) and the flip phase (deg) of each comparator.
         """
         trips, flips = np.zeros(phase.COMPARATORS), np.zeros(phase.COMPARATORS)
         for k in range(phase.COMPARATORS):
-            flip = self.find_flip(k, k * phase.SECTOR_DEG, TRIP_WINDOW_DEG, TRIP_STEPS, decisions)
+            flip = self.find_flip(k, k * phase.SECTOR_DEG, window, steps, decisions)
             trips[k] = 0.5 * (flip.below.projections[k] + flip.above.projections[k])
             flips[k] = 0.5 * (flip.low + flip.high)
         return trips, flips

@@ -23,8 +23,10 @@ SEED = 20261220
 class Parameters:
     """Block figures of one corner (and sample), all in volts.
 
-    A projection is P_k = gain_q w_q[k] (Q + offset_q) + gain_i w_i[k] (I + offset_i) at its node, where the
-    transconductors turn input volts into gate-line volts and the array turns gate-line volts into node volts.
+    A projection is P_k = gain_q w_q[k] (Q + offset_q) + gain_i w_i[k] (I + offset_i) + o_k at its node, where
+    the transconductors turn input volts into gate-line volts, the array turns gate-line volts into node volts,
+    and o_k is what the array and the loads add to the node on their own. The I and Q offsets are taken where
+    the sign comparators see them, so o_4 and o_0 are zero.
     """
 
     weights_i: list  # node V per I gate-line V, one a projection (negative where P_k falls with I)
@@ -33,6 +35,7 @@ class Parameters:
     gain_q: float = 1.0
     offset_i: float = 0.0  # own input-referred offsets with the DAC at its neutral point
     offset_q: float = 0.0
+    projection_offsets: list = field(default_factory=lambda: [0.0] * COMPARATORS)  # o_k at the node
     trips: list = field(default_factory=lambda: [0.0] * COMPARATORS)  # comparator trip points at the node
     input_noise: float = 0.0  # rms, input-referred, each of I and Q (an estimate from .noise)
     comparator_noise: float = 0.0  # rms at the node (an estimate)
@@ -41,7 +44,8 @@ class Parameters:
     steps_q: list = field(default_factory=lambda: [2 ** k * 2.2e-3 for k in range(BITS)])
 
     def __post_init__(self):
-        for name, size in (("weights_i", COMPARATORS), ("weights_q", COMPARATORS), ("trips", COMPARATORS),
+        for name, size in (("weights_i", COMPARATORS), ("weights_q", COMPARATORS),
+                           ("projection_offsets", COMPARATORS), ("trips", COMPARATORS),
                            ("supply", COMPARATORS), ("steps_i", BITS), ("steps_q", BITS)):
             values = np.asarray(getattr(self, name), dtype=float)
             if values.shape != (size,) or not np.all(np.isfinite(values)):
@@ -128,7 +132,7 @@ def node_offsets(parameters, codes, injected=(0.0, 0.0)):
     a, b = parameters.coefficients()
     i = injected[0] + parameters.offset_i + dac_level(parameters.steps_i, codes[0])
     q = injected[1] + parameters.offset_q + dac_level(parameters.steps_q, codes[1])
-    return a * i + b * q
+    return a * i + b * q + parameters.projection_offsets
 
 
 def boundaries(a, b, offsets, trips, amplitude):

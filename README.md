@@ -18,9 +18,9 @@ tanphi_ref  --> DACs
 ```
 
 The whole converter is built on transistors and closed over the corners and the mismatch set, and the mirror
-array with its loads is drawn in Magic, extracted and simulated back inside the converter. The model, the
-calibration and encoder logic with its flow, and the trim bench are not built yet; they stand in
-`signoff/pending`.
+array with its loads is drawn in Magic, extracted and simulated back inside the converter. The phase model
+and its `model` bench are built (`doc/model.rst`) but have not yet been through CI. The calibration and
+encoder logic with its flow, and the trim bench, are not built yet; they stand in `signoff/pending`.
 
 ## Results
 
@@ -42,7 +42,8 @@ Limits are the specification's.
 | array_angle_drawn: projection angle error at 1 MHz, array alone (`signoff/tanphi_array.toml`) | 1 deg | 0.133 deg | ff_hot | extracted |
 | bias_startup: settling after the end of a 1 us or 1 ms ramp | 10 us | 1.78 us | tt | schematic |
 | bias_loop_stability: peak loop gain | -3 dB | -7.09 dB | ff_hot | schematic |
-| residual_offset, calibration_time, enob, enob_stretch, model_agreement | | not measured | | model and logic not built (open) |
+| enob, enob_stretch | 3.5 bit (stretch 3.8) | not in this run | | model built after it; `signoff sim` figures in `doc/model.rst` |
+| residual_offset, calibration_time, model_agreement | | not measured | | logic not built, conv does not call the model yet (open) |
 | logic_bench, logic_reset, flow_routed, flow_setup_slack, flow_hold_slack | | not measured | | logic not built (open) |
 
 The drawn array's own configuration ends in `SIGNOFF PASS`: zero DRC errors in the kit's KLayout deck and in
@@ -105,8 +106,8 @@ the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3.10 or newer. `make` ins
 | `spice/tanphi_core.spice` | The converter core above the leaves, with clock buffers and the wire loads outside the drawn array |
 | `layout/` | The Magic script of the drawn array and the script of its picture |
 | `benches/` | ngspice decks, loop benches and the bench circuit of the converter sessions |
-| `src/tanphi/` | Python: decoding, boundaries, ENOB, the trim rule, the converter, comparator and DAC benches |
+| `src/tanphi/` | Python: decoding, boundaries, ENOB, the trim rule, the phase model, the converter, comparator, DAC and model benches |
 | `tests/` | Unit tests, with their inputs and the planted faults' patches in `tests/cases/` |
 | `signoff/` | Sign-off configurations, the locked limits and the open items |
 | `corners/` | The configuration of the crossed corners, run outside CI |
-| `doc/` | Datasheet, design review, failures, crossed corners and run times |
+| `doc/` | Datasheet, phase model, design review, failures, crossed corners and run times |
