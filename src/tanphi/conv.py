@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import phase
+from . import characterise, model, phase
 from .bench import BOUNDARY_AMPLITUDE, RECORD_CYCLES, SETTLE_CYCLES, Converter, command, environment
 from .logic import SOURCES
 from .ngspice import SimulationError
@@ -67,6 +67,15 @@ def main():
             progress(f"comparator {k} trips at {trips[k] * 1e3:+.3f} mV, {flips[k]:.2f} deg")
     converter.keep_nearer(trim, trips)
     progress(f"trim codes kept: I {trim.codes[0]} Q {trim.codes[1]}")
+    if with_boundaries:
+        # The model fed with this session's own gains, weights, offsets and trip points
+        parameters = characterise.session_parameters(converter, trips)
+        model.write_parameters(folder / "parameters.json", parameters)
+        model_error, _ = model.boundary_error(parameters, amplitude, codes=tuple(trim.codes))
+        a, b = parameters.coefficients()
+        _, model_residuals = phase.remove_rotation(model.boundaries(
+            a, b, model.node_offsets(parameters, trim.codes), parameters.trips, amplitude))
+        progress(f"model boundary error {model_error:.3f} deg")
     converter.load_logic(compile_logic(folder, Path.cwd()))
     converter.session.on_status = ToneProgress(SETTLE_CYCLES + RECORD_CYCLES)
     record, power_mw = converter.tone(amplitude)
@@ -101,6 +110,9 @@ def main():
     if with_boundaries:
         print(f"boundary_err_deg = {abs(worst_error):.4f}")
         print(f"worst_boundary = {worst_index}")
+        print(f"model_boundary_err_deg = {model_error:.4f}")
+        print(f"agree_deg = {abs(model_error - abs(worst_error)):.4f}")
+        print(f"agree_each_deg = {np.max(np.abs(model_residuals - residuals)):.4f}")
     print(f"power_mw = {power_mw:.5f}")
     print(f"rotation_deg = {rotation:.3f}")
     print(f"phase_enob_bits = {enob:.4f}")

@@ -24,8 +24,9 @@ INJECTED = [(0.020, 0.020), (-0.020, -0.020), (0.020, -0.020), (-0.020, 0.020),
 # The model's calibration tone and two tones 100 Hz either side of it, none a simple fraction of the clock
 TONES_HZ = [model.TONE_RATIO * CLOCK_HZ, model.TONE_RATIO * CLOCK_HZ - 100.0, model.TONE_RATIO * CLOCK_HZ + 100.0]
 STARTS_DEG = [3.7, 127.1, 248.9]
-# Input noise of I and Q, rms: an estimate until the model's .noise figure exists
-INPUT_NOISE = 0.3e-3
+# Input noise of I and Q, rms: the largest estimate of the model bench's .noise over the three corners
+# (0.612 mV at ff_hot, `signoff sim signoff/tanphi.toml model`, commit d888d47), rounded up
+INPUT_NOISE = 0.65e-3
 SEED = 20261221
 CAL_CYCLES = 2048 + 6 * (16 + 2048)
 PATHS = dac.PATHS
