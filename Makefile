@@ -90,6 +90,7 @@ review-offset: netlist layout
 # Drawn from the conv sessions of the last `signoff run signoff/tanphi.toml` (RUN may name another run's
 # folder), and committed under doc/.
 RUN := build/signoff/tanphi/spec/conv
+BENCHES := $(RUN:%/conv=%)
 figures:
 	$(PYTHON) -m tanphi.plot $(RUN)/tt_amp_0.15/tone.txt doc/codes.png \
 	  --title "conv bench, tt, 150 mV, extracted array (signoff run)" --label "extracted array (tt)" > /dev/null
@@ -97,6 +98,12 @@ figures:
 	  --title "Boundary error at 150 mV, extracted array (signoff run)" \
 	  $(foreach corner,tt ss_cold ff_hot,"$(corner)=$(RUN)/$(corner)_amp_0.15/summary.txt") \
 	  $(foreach corner,tt ss_cold ff_hot,$(foreach n,1 2 3 4 5 6,"$(corner) s$(n)=$(RUN)/$(corner)_amp_0.15_sample_$(n)/summary.txt"))
+	$(PYTHON) -m tanphi.curves enob doc/enob.png --title "Phase ENOB against amplitude (model, parameters from signoff run)" \
+	  $(foreach corner,tt ss_cold ff_hot,"$(corner)=$(BENCHES)/model/$(corner)/parameters.json")
+	$(PYTHON) -m tanphi.curves calibration doc/calibration.png --title "Start-up calibration on a 150 mV tone (logic bench, signoff run)" \
+	  $(BENCHES)/logic/tt/calibration_trace.txt
+	$(PYTHON) -m tanphi.curves residual doc/residual.png --title "Residual offset after trim (trim bench: model with the logic, signoff run)" \
+	  $(foreach corner,tt ss_cold ff_hot,"$(corner)=$(BENCHES)/trim/$(corner)/residuals.txt")
 
 # CROSSED CORNERS
 # Each block's shortest bench at the crossings of process, supply, temperature, and R and C, outside CI. The
