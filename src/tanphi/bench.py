@@ -35,6 +35,9 @@ STATIC_OPTIONS = "trtol=1"
 # trip point by about -0.7 mV at tt.
 READ_DECISIONS = 2
 TONE_OPTIONS = "trtol=7"
+# With any XSPICE device in the circuit (the logic's bridges and d_cosim) ngspice drops trtol to 1 for the whole
+# circuit, which doubled the tone's CPU. The variable xtrtol keeps the tone's own value.
+TONE_XTRTOL = "set xtrtol=7"
 TONE_STEP = 2.5e-9
 # The tone's quiet stretches between clock edges need no finer step than 5 ns: half the time points were there.
 TONE_STEP_CAP = 5e-9
@@ -288,6 +291,8 @@ class Converter:
             + [name for pair in PROJECTIONS for name in pair] + OUTPUTS
         # The logic's code for the last decision appears a cycle later
         logic = CODE_NODES if self.with_logic else []
+        if logic:
+            self.session.command(TONE_XTRTOL)
         cpu, values = self._transient(TONE_STEP, stop + (PERIOD if logic else 0), names + logic, TONE_STEP_CAP)
         self.cpu["tone"] = cpu
         t = values["time"]
