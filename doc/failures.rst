@@ -239,3 +239,15 @@ model`` with the extracted array and the other blocks from their schematics.
   18 mV stops it with no flip. The design's comparators stay far below that (1.5 mV sigma), so the search
   stands, and the model bench checks its result against the offsets from the node levels and the trip points
   (within 0.5 mV). The planted fault of the model is therefore placed in the transconductor.
+
+Logic in the converter session
+------------------------------
+
+- **Tone twice as slow with the logic.** Any XSPICE device in the circuit (the bridges and d_cosim) makes
+  ngspice drop trtol from 7 to 1 for the whole circuit, which the log only states in one line. The tone then
+  took 1.56 s of CPU a cycle at tt against 0.83 s without the logic. Fix: ``set xtrtol=7`` before the tone,
+  which keeps its own tolerance (1.33 s, with 4% more time points than without the logic). The rest of the
+  cost is the co-simulation itself, and it stays in the open item on the session's CPU budget.
+- **Stuck-bit test too strict.** The first unit test expected code faults to equal the invalid words of a
+  stream with d3 held high, but a held bit also turns one valid word into another valid word two sectors
+  away. Fix: the test asks for at least the invalid words.

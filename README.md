@@ -82,9 +82,11 @@ corners and the mismatch set, and the drawn array in `signoff/tanphi_array.toml`
 is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`.
 
-It also needs ngspice 45 with its shared library (libngspice), xschem, Magic, KLayout with its Python module,
-the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3.10 or newer. `make` installs the Python packages
-(numpy, matplotlib, pytest).
+It also needs ngspice 45 with its shared library (libngspice) and its Icarus co-simulation (`ivlng`), xschem,
+Magic, KLayout with its Python module, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under
+`$FLOW_HOME` and Yosys with its slang front end, the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3.10 or
+newer. `make` installs the Python packages (numpy, matplotlib, pytest, cocotb), and `.ci/run` installs make and
+Icarus Verilog with apt where they are missing.
 
 ## Commands
 
@@ -96,17 +98,21 @@ the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3.10 or newer. `make` ins
 | `make layout-figure` | Draws `doc/tanphi_array_layout.png` from the built GDS with KLayout. |
 | `make crossed` | Runs each block's shortest bench at the crossings of process, supply, temperature and R and C (`corners/crossed.toml`); the results are in `doc/crossed_corners.rst`. |
 | `make review-offset` | Plants a 20 mV offset on comparator 3 in a copy of the project and runs the converter bench there. |
-| `make figures` | Draws the datasheet's plots from the conv sessions of the last `signoff run signoff/tanphi.toml`. |
+| `make figures` | Draws the datasheet's plots from the conv, model, logic and trim runs of the last `signoff run signoff/tanphi.toml`. |
+| `make flow` | Takes the logic (`rtl/`) through the stock OpenROAD flow on sky130hd into `build/flow`, then times it at the slow and fast views with a 5% derate. |
+| `make tone-scan` | Scans the calibration's count error against tone frequency with the model (`doc/tone_scan.rst`). |
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `xschem/` | The six leaf blocks as xschem schematics |
+| `rtl/` | The logic in SystemVerilog: encoder, start-up calibration and their top, `tanphi_digital` |
+| `flow/` | The OpenROAD flow's configuration, constraints, script and timing run for the logic |
 | `spice/tanphi_core.spice` | The converter core above the leaves, with clock buffers and the wire loads outside the drawn array |
 | `layout/` | The Magic script of the drawn array and the script of its picture |
-| `benches/` | ngspice decks, loop benches and the bench circuit of the converter sessions |
-| `src/tanphi/` | Python: decoding, boundaries, ENOB, the trim rule, the phase model, the converter, comparator, DAC and model benches |
+| `benches/` | ngspice decks, loop benches, the bench circuit of the converter sessions, and the logic's cocotb and Icarus benches |
+| `src/tanphi/` | Python: decoding, boundaries, ENOB, the trim rule, the phase model, the converter, comparator, DAC, model, trim, logic and flow benches |
 | `tests/` | Unit tests, with their inputs and the planted faults' patches in `tests/cases/` |
 | `signoff/` | Sign-off configurations, the locked limits and the open items |
 | `corners/` | The configuration of the crossed corners, run outside CI |
