@@ -53,10 +53,13 @@ First review
      - A 5-bit DAC step of 2.4 mV, a tone near 1/8 of the clock and a short range at the low-step corner
        leave more than 2 mV after trim.
      - Fails residual_offset
-     - Step held near 1.95 mV, own offset under 2.4 mV sigma, tone chosen from a scan of count error.
-     - Open: the trim bench and the tone scan need the model and the logic. The DAC's share is built and
-       covered by the rows of FC1 and RV1 below: the step is 2.21 mV and flat, and the own offset at the
-       sign comparators is 2.2 to 2.4 mV sigma with the comparators.
+     - Step held at 2.21 mV and flat (FC1, RV1), own offset at the sign comparators 2.2 to 2.6 mV sigma, and
+       the tone chosen from a scan of count error: 968.4 kHz (0.12105 of the clock), 0.38 mV of count error.
+     - Row ``residual_offset`` (trim bench, every corner): 252 calibrations in Icarus with the model of the
+       corner, its DAC table and own offsets from the transistors, over +-20 mV injected, +-3 sigma of own
+       offset, three tones and three start phases. «RESIDUAL». ``make tone-scan`` records the count error
+       against tone frequency. The error is nowhere flat, so the tone must come from the clock's crystal
+       (open item ``calibration_tone_lock``).
    * - DR6
      - A first window 16 cycles after reset counts 64 samples of stuck d0 and d4 and leaves 7.9 mV.
      - Fails residual_offset in the product
@@ -138,9 +141,12 @@ Second review
      - The agreement row compares the model with nominal transistors, so a model that drops offsets agrees
        within 1.5 deg.
      - Hides a model error
-     - Not built: agree_deg also in the mismatch sessions, with offsets from block simulations of the same
-       sample, and a non-zero exit past 1.5 deg.
-     - Open item ``tanphi:spec:model_agreement``.
+     - Every conv session at 150 mV, nominal and mismatch alike, feeds the model with five operating points of
+       its own circuit at its trim codes (gains, weights, offsets) and its own trip points, and prints
+       ``agree_deg``. A project row holds the mismatch sessions to the same 1.5 deg. The session does not
+       exit non-zero past 1.5 deg, because that would void its other figures; the row fails instead.
+     - Rows ``model_agreement`` (nominal) and ``model_agreement_mismatch`` (six samples a corner): «AGREE».
+       conv also prints ``agree_each_deg``, the largest difference of any one boundary.
 
 Review of the first cut
 -----------------------
@@ -227,7 +233,9 @@ Review of the revised plan
      - The drift is recorded at fixed process and supply, and held by a stretch row. The trim bench's
        residual_drift_mv comes with the trim bench.
      - The dac bench prints ``step_drift_pct`` (-20 to 85 C at the corner's process and supply); stretch row
-       ``trim_step_drift`` (0.7%). Open: ``residual_drift_mv``, with the trim bench.
+       ``trim_step_drift`` (0.7%). The trim bench judges every calibrated code with the DAC table and own
+       offsets of the opposite temperature extreme and prints ``residual_drift_mv``, held by the stretch row
+       ``residual_drift`` (2 mV): «DRIFT».
    * - RV3
      - With code_faults judged on the encoder's code, its bubble repair hides a stuck comparator.
      - Weakens the function rows
@@ -290,4 +298,20 @@ Findings of this work
      - Comparator margin at a crossing of the ranges
      - Not fixed. The comparators still decide and hold there.
      - ``make crossed``, recorded in the crossed-corner notes; open item ``headroom_hot_low_supply``.
-
+   * - W4
+     - The first trim bench took 0.3 mV rms of input noise, but ``.noise`` of the whole core gives 0.50 to
+       0.61 mV rms input-referred, mostly from the transconductors' tails and gate-line diodes and the array
+       units.
+     - The residual was judged with the wrong noise
+     - The trim bench takes 0.65 mV, the model bench's largest estimate rounded up. The residual fell, because
+       noise spreads the counted phases.
+     - Trim bench at tt: 1.81 mV with 0.3 mV of noise, 1.46 mV with 0.65 mV (``signoff sim``, commit
+       257e349).
+   * - W5
+     - Any XSPICE device in the tone's circuit makes ngspice drop trtol to 1 for the whole circuit, so the
+       encoder's co-simulation doubled the tone's CPU.
+     - CI time
+     - ``set xtrtol=7`` before the tone keeps its own tolerance. The co-simulation still costs about 60% a
+       time point.
+     - conv at tt (``signoff sim``): 0.83 s a cycle without the logic, 1.56 s with it at trtol 1, 1.33 s with
+       xtrtol. Open item ``conv_cpu_budget``.
