@@ -60,15 +60,14 @@ check: setup netlist layout
 
 # MAIN JOB
 # The whole converter at typical on a 150 mV tone, the nominal session alone: progress as it runs, then its
-# figures, the codes and a plot of them. Rows whose bench is not built yet make signoff sim exit non-zero, so
-# the job goes on when the session itself wrote its summary, and fails when it did not.
+# figures, the codes and a plot of them. The job fails when the session wrote no summary.
 DEMO_RUN := build/signoff/tanphi.sim.conv/spec/conv/tt_amp_0.15
 demo: setup netlist layout
 	@rm -rf build/demo && mkdir -p build/demo
 	@signoff sim signoff/tanphi.toml conv --corner tt --at amp=0.15 --samples 0 > build/demo/signoff.log 2>&1 & \
 	  pid=$$!; echo "conv session at tt, 150 mV (a few CPU-minutes); progress:"; \
 	  tail --pid=$$pid -n +1 -F $(DEMO_RUN)/progress.log 2>/dev/null; \
-	  wait $$pid; echo "signoff sim exit status $$? (a row whose bench is not built yet reads not measured)"; cat build/demo/signoff.log
+	  wait $$pid; echo "signoff sim exit status $$?"; cat build/demo/signoff.log
 	@test -s $(DEMO_RUN)/summary.txt || { echo "the conv session wrote no summary: see $(DEMO_RUN)/command.log"; exit 1; }
 	cat $(DEMO_RUN)/summary.txt
 	$(PYTHON) -m tanphi.plot $(DEMO_RUN)/tone.txt build/demo/codes.png \

@@ -11,10 +11,15 @@ clock edge and hold them through reset, so the word d[7:0] is a circular thermom
 bandgap-type reference over res_high_po, so the trim step stays at 2.21 mV input-referred over process,
 supply and temperature.
 
+The logic beside the core (``tanphi_digital``, in ``rtl/``) samples the word on the falling edge, encodes it
+into the sector code with single bubbles repaired, and runs the start-up calibration that sets both trim codes.
+It goes through the stock OpenROAD flow on sky130hd.
+
 The array and its loads are drawn (``layout/tanphi_array.tcl``). Every figure below comes from the run that
-``.ci/run`` made in a fresh clone of commit 9e79c53, unless it says otherwise. Figures marked extracted come
+``.ci/run`` made in a fresh clone of commit a9fe081, unless it says otherwise. Figures marked extracted come
 from benches that simulate the extracted array with the other blocks from their schematics; figures marked
-schematic come from block benches without the array. Nothing here comes from the model, which is not built yet.
+schematic come from block benches without the array. Figures marked model come from the phase model, whose
+parameters the model bench takes from the extracted array and the schematic blocks at each corner.
 
 Ports
 -----
@@ -44,6 +49,18 @@ Ports
      - output
      - Comparator word, valid from 2.8 ns after the rising edge (4.1 ns at ss, 1.62 V, 85 C) to the next
        rising edge; read on the falling edge
+   * - rst_n
+     - logic input
+     - Asynchronous reset of the logic, active low; releasing it starts the calibration
+   * - code[3:0]
+     - logic output
+     - Sector code of the word taken at the falling edge, registered on the next rising edge
+   * - trim_i[4:0], trim_q[4:0]
+     - logic output
+     - Trim codes for the DACs (trim_i4 to trim_q0), 16 at reset
+   * - cal_done
+     - logic output
+     - High once both codes are final, 14432 cycles (1.804 ms) after reset
 
 Operating conditions
 --------------------
@@ -63,15 +80,74 @@ Operating conditions
      - 8 MHz
    * - Start-up
      - bias and trim reference settle within 4 us of the end of a 1 us or 1 ms supply ramp
+   * - Calibration tone
+     - 968.4 kHz (0.12105 of the clock), 150 mV or more, from the same crystal as the clock, within 100 Hz
 
 Trim
 ----
 
-The trim codes are static while the converter runs. The start-up calibration that finds them is not built
-yet. It will hold off 2048 cycles after reset, start both codes at mid-scale, decide one bit of both codes in
-each of five windows from the sign of the right/left count on d4 and the top/bottom count on d0, and keep the
-nearer of the two codes around the sign change in a sixth window. The DAC figures, input-referred at the sign
-comparators (extracted, dac bench, 30 fixed-seed samples a corner):
+The trim codes are static while the converter runs. The start-up calibration finds them on the calibration
+tone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Cycles
+     - What happens
+   * - Hold-off
+     - 2048
+     - Both codes at 16 while the bias and the reference settle and a 1 ms supply ramp ends
+   * - Windows 1 to 5
+     - 5 x (16 + 2048)
+     - Each window settles for 16 cycles, then counts d4 (I below zero) and d0 (Q above zero) over 2048 samples.
+       A path that reads high keeps its trial bit cleared, so one bit of each code is decided a window, from
+       bit 4 down
+   * - Window 6
+     - 16 + 2048
+     - The neighbour of each code is counted, and the code whose count lies nearer to half is kept (the lower
+       one on a tie)
+   * - Done
+     -
+     - cal_done rises 14432 cycles (1.804 ms) after reset
+
+The calibration's figures come from the logic in Icarus with the model's words (logic and trim benches); the
+DAC table and own offsets in the trim bench come from the transistors at each corner (extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Calibration time on a 150 mV tone (logic bench)
+     - 3 ms
+     - 1.804 ms
+     -
+     -
+   * - Residual I and Q offset after trim, worst of 252 cases (trim bench: +-20 mV injected, +-3 sigma of own
+       offset, three tones, three start phases)
+     - 2 mV
+     - 1.46 mV
+     - 1.48 mV
+     - 1.70 mV
+   * - The same codes judged at the opposite temperature extreme, same process and supply
+     - stretch 2 mV
+     - 1.51 mV
+     - 1.52 mV
+     - 1.69 mV
+
+The logic bench's own cases meet every check: the encoder against the product decode for all 256 words,
+calibration of offsets of both signs, d0 and d4 stuck for the first 10 us, reset in the middle of calibration,
+and no unknown output after reset. The residual is half a DAC step (1.1 mV) plus the count error of 2048
+samples of the tone. The count error is only small at chosen tone frequencies (``make tone-scan``: 0.38 mV at
+968.4 kHz, 2.5 mV 20 Hz above it), so the tone must keep its ratio to the clock. Tones 100 Hz either side of it
+are among the trim bench's cases.
+
+The DAC figures, input-referred at the sign comparators (extracted, dac bench, 30 fixed-seed samples a
+corner):
 
 .. list-table::
    :header-rows: 1
@@ -113,7 +189,8 @@ comparators (extracted, dac bench, 30 fixed-seed samples a corner):
      - 6.28 mV
 
 The reach is 15.5 steps, about 34.3 mV either way. The part's own offset at the sign comparators, trip
-points included, is 2.2 to 2.4 mV sigma (dac bench, mismatch set).
+points included, is 2.35 to 2.54 mV sigma over the 30 samples of each corner (dac bench, CI run of commit
+a9fe081). The trim bench takes 2.6 mV.
 
 Performance
 -----------
@@ -147,7 +224,7 @@ Performance
      - not run
    * - Power (conv, 150 mV, extracted)
      - 0.9 mW at tt
-     - 0.613 mW
+     - 0.614 mW
      - 0.431 mW
      - 0.896 mW
      - 0.41 to 0.91 mW
@@ -175,15 +252,36 @@ Performance
      - 20.9 deg
      - 17.2 deg
      -
+   * - Phase ENOB, worst of 150, 250 and 400 mV tones (model)
+     - 3.5 bit (stretch 3.8 at tt)
+     - 3.996 bit
+     - 3.997 bit
+     - 3.995 bit
+     - not run
+   * - Model against transistors on the worst boundary error at 150 mV (conv, extracted, and model)
+     - 1.5 deg
+     - 0.020 deg
+     - 0.021 deg
+     - 0.002 deg
+     - 0.171 deg (ss_cold)
+   * - Input noise, I and Q each, input-referred, 500 Hz to 1 GHz (model bench, ``.noise``, an estimate)
+     -
+     - 0.55 mV rms
+     - 0.49 mV rms
+     - 0.61 mV rms
+     -
    * - Phase ENOB on transistors, 256 samples (conv, 150 mV, extracted)
-     - (3.5 bit on the model)
+     -
      - 3.99 bit
      - 4.00 bit
      - 3.99 bit
-     -
+     - 3.97 bit (tt)
 
-The phase ENOB here is that of the 256 transistor samples against the ideal quantizer's 4.00 bits. It is printed
-for review; the specification judges ENOB on the model, which is not built.
+The model's ENOB is taken on 8192 samples of a tone with the input noise above, the measured trip points,
+offsets, gains and weights, the DAC table at the calibrated codes, and the supply ripple of the specification
+on the node levels. Its worst tone is 150 mV at every corner. The transistor ENOB is that of the 256 samples of
+the conv bench's tone, printed for review. Input noise is about 0.2 deg rms at 150 mV. The comparators' own
+noise is not in the model, because ``.noise`` cannot see a clocked comparator.
 
 Power at ff_hot is close to 0.9 mW. The specification sets power at typical alone, where it is 0.61 mW. The
 bias is close to PTAT, so every branch but the trim reference carries about 45% more at ff_hot than at tt.
@@ -246,9 +344,55 @@ Curves
    Error of each of the 16 boundaries at 150 mV after removing the common rotation, nominal and six mismatch
    samples at each corner (conv bench, CI run, extracted array).
 
-Not yet characterised
----------------------
+.. figure:: enob.png
 
-The model and its ENOB over 150 to 400 mV, the residual offset after calibration and its drift across
-temperature, the calibration time, and the logic with its timing are not built. They stand in the project's
-open items. Input noise has not been estimated yet.
+   Phase ENOB against tone amplitude at each corner, the specification's range shaded (model, with the
+   parameters of the model bench in the CI run).
+
+.. figure:: calibration.png
+
+   Trim codes after reset on a 150 mV tone with 20 mV injected on I and Q (logic bench, CI run).
+
+.. figure:: residual.png
+
+   Residual offset after trim against the injected offset, 252 cases at each corner (trim bench, CI run:
+   model with the logic, DAC tables from the extracted circuit).
+
+Logic
+-----
+
+``tanphi_digital`` through the stock OpenROAD flow on sky130hd (``flow`` bench, routed, timed by our own
+OpenSTA run with the flow's parasitics, one view at a time, 5% derate):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - slow (ss_n40C_1v60)
+     - fast (ff_n40C_1v95)
+   * - Setup slack at 8 MHz
+     - 0 ns
+     - 40.835 ns
+     - 41.699 ns
+   * - Hold slack
+     - 0 ns
+     - 0.817 ns
+     - 0.190 ns
+   * - Violations after detailed routing
+     - 0
+     - 0
+     -
+
+It has 853 cells, 100 of them registers, in 7480 um2 of cell area on a 130.7 um square die. In the converter
+sessions the encoder runs in Icarus through ngspice's d_cosim on the comparators' outputs, and its codes
+agree with the product decode in every sample of every session (``encoder_mismatches`` 0).
+
+Not characterised
+-----------------
+
+- The comparators' own noise in the model, and the comparators' trip points at a moved supply (the model's
+  supply figure covers the node levels alone).
+- Mismatch in the model bench and the trim bench, which run at the nominal circuit of each corner. The trim
+  bench covers the own offset at +-3 sigma (2.6 mV) instead.
+- The comparator common mode at 1.62 V and 85 C, a crossing of the ranges, misses the headroom table (above).

@@ -53,11 +53,11 @@ First review
      - A 5-bit DAC step of 2.4 mV, a tone near 1/8 of the clock and a short range at the low-step corner
        leave more than 2 mV after trim.
      - Fails residual_offset
-     - Step held at 2.21 mV and flat (FC1, RV1), own offset at the sign comparators 2.2 to 2.6 mV sigma, and
+     - Step held at 2.21 mV and flat (FC1, RV1), own offset at the sign comparators 2.35 to 2.54 mV sigma (30 samples a corner), and
        the tone chosen from a scan of count error: 968.4 kHz (0.12105 of the clock), 0.38 mV of count error.
      - Row ``residual_offset`` (trim bench, every corner): 252 calibrations in Icarus with the model of the
        corner, its DAC table and own offsets from the transistors, over +-20 mV injected, +-3 sigma of own
-       offset, three tones and three start phases. «RESIDUAL». ``make tone-scan`` records the count error
+       offset, three tones and three start phases. Worst residual 1.46, 1.48 and 1.70 mV at tt, ss_cold and ff_hot (CI run of commit a9fe081), with no code on a rail. ``make tone-scan`` records the count error
        against tone frequency. The error is nowhere flat, so the tone must come from the clock's crystal
        (open item ``calibration_tone_lock``).
    * - DR6
@@ -65,8 +65,8 @@ First review
      - Fails residual_offset in the product
      - A hold-off of 2048 cycles after reset.
      - Logic bench test ``sign_comparators_stuck_after_reset``: d0 and d4 held at 11, 00 and 10 for the
-       first 80 cycles (10 us) give the same codes as the clean start. Row ``logic_bench``
-       (``signoff sim signoff/tanphi.toml logic``, commit 8af3f97: 0 failures, 1.804 ms).
+       first 80 cycles (10 us) give the same codes as the clean start. Row ``logic_bench``: 0 failures, and
+       ``calibration_time`` 1.804 ms (CI run of commit a9fe081).
    * - DR7
      - A settle time counted from 90% of a 1 ms ramp measures line regulation, and a strong-inversion
        beta multiplier with K = 4 has -3.5 to -2.8 dB of loop gain.
@@ -80,9 +80,10 @@ First review
      - Bisection from operating points, no trip points where no boundary figure is printed, 6 samples a
        corner.
      - The conv bench prints ``cpu_s_per_cycle`` and ``session_cpu_s``; the figures and CI's wall time are
-       in the run-time notes. The budget, revised to 1.0 s a cycle (FC5), is met at tt in two CI runs
-       (0.92 and 0.87 s) and missed in the next two (1.26 and 1.27 s, commits 81efa45 and d13d917), in a
-       working-tree run (1.16 s) and by sessions at other corners (up to 1.67 s), so the open item ``conv_cpu_budget`` stays.
+       in the run-time notes. The budget, revised to 1.0 s a cycle (FC5), was met at tt in two CI runs
+       (0.92 and 0.87 s) and missed in the next two (1.26 and 1.27 s, commits 81efa45 and d13d917). With the
+       encoder co-simulated in the tone (W5) the tt session took 1.26 s and the others 1.06 to 1.61 s (CI run
+       of commit a9fe081), so the open item ``conv_cpu_budget`` stays.
    * - DR9
      - The input network, gate lines and node poles turn the phase by about 15 deg, so codes compared with
        the raw input phase are a sector off.
@@ -112,8 +113,8 @@ Second review
        The conv bench searches with the calibration's own rule on d4 and d0 (``tanphi.search``), not a
        search of its own.
      - Row ``trim_polarity``: no trim code ends on a rail with no input offset. Unit tests
-       ``test_trim_rule_cancels_an_offset`` and ``test_trim_rule_reads_the_sign_comparators``. The model's
-       step and sign from the transistors come with the model (open item ``model``).
+       ``test_trim_rule_cancels_an_offset`` and ``test_trim_rule_reads_the_sign_comparators``. The model
+       and trim benches take the DAC's signed step table from the transistors at each corner.
    * - R2
      - The beta multiplier can rest at zero current, and a settle time measured to its final value passes
        a bias that never started.
@@ -145,7 +146,7 @@ Second review
        its own circuit at its trim codes (gains, weights, offsets) and its own trip points, and prints
        ``agree_deg``. A project row holds the mismatch sessions to the same 1.5 deg. The session does not
        exit non-zero past 1.5 deg, because that would void its other figures; the row fails instead.
-     - Rows ``model_agreement`` (nominal) and ``model_agreement_mismatch`` (six samples a corner): «AGREE».
+     - Rows ``model_agreement`` (nominal) and ``model_agreement_mismatch`` (six samples a corner): 0.002 to 0.021 deg nominal and at most 0.171 deg over the 18 samples (ss_cold, sample 6) in the CI run of commit a9fe081; the largest difference of any one boundary is 0.22 deg.
        conv also prints ``agree_each_deg``, the largest difference of any one boundary.
 
 Review of the first cut
@@ -168,7 +169,7 @@ Review of the first cut
      - A Banba reference (tanphi_ref: the kit's vertical PNPs, res_high_po at the width of R_s, an OTA loop)
        gives each DAC a temperature-flat current, the DAC units are NMOS sinks of three 1/20 um devices in
        series, and the transconductor's tails, folding sources and pair are longer. Own offset at the sign
-       comparators, comparators included, fell from 3.0 to 2.2 to 2.4 mV sigma.
+       comparators, comparators included, fell from 3.0 to 2.35 to 2.54 mV sigma (30 samples a corner, CI run of commit a9fe081).
      - The ``dac`` bench (whole core, every corner, 30 samples): the step of every bit from operating points,
        divided by the gain from the input to P4 and P0 measured in the same circuit, and the trip points of
        comparators 0 and 4. Rows ``trim_reach_i_pos``, ``_i_neg``, ``_q_pos``, ``_q_neg`` (mean less 3 sigma of
@@ -235,7 +236,7 @@ Review of the revised plan
      - The dac bench prints ``step_drift_pct`` (-20 to 85 C at the corner's process and supply); stretch row
        ``trim_step_drift`` (0.7%). The trim bench judges every calibrated code with the DAC table and own
        offsets of the opposite temperature extreme and prints ``residual_drift_mv``, held by the stretch row
-       ``residual_drift`` (2 mV): «DRIFT».
+       ``residual_drift`` (2 mV): 1.51, 1.52 and 1.69 mV at tt, ss_cold and ff_hot (CI run of commit a9fe081).
    * - RV3
      - With code_faults judged on the encoder's code, its bubble repair hides a stuck comparator.
      - Weakens the function rows
@@ -250,8 +251,8 @@ Review of the revised plan
      - Crash or undefined state once the encoder is in conv
      - The deck with d_cosim is loaded only for the tone.
      - conv loads tanphi_digital through d_cosim for the tone alone, with no operating point after the load.
-       At tt (``signoff sim signoff/tanphi.toml conv --corner tt --at amp=0.15 --samples 0``, commit
-       0ddc49e): 0 code faults, 0 encoder mismatches, 0.69 deg. The other corners run in CI.
+       In the CI run of commit a9fe081 every one of the 24 conv sessions (three corners, 150 and 400 mV, six
+       samples a corner) ran with the encoder in: 0 code faults and 0 encoder mismatches in each.
    * - RV5
      - The extracted array keeps every unit, a merged extraction would give a share one unit's mismatch, and
        the FC1 sample rows and a swept ripple bring CI near its limit.

@@ -67,7 +67,8 @@ Results
 -------
 
 These come from ``signoff sim signoff/tanphi.toml flow --corner tt`` (the flow's own slow and fast views,
-routed layout with extracted parasitics). Five runs of the same files gave the same figures.
+routed layout with extracted parasitics). Five runs of the same files gave the same figures, and so did the
+CI run of commit a9fe081 (4.1 min).
 
 .. list-table::
    :header-rows: 1

@@ -55,7 +55,7 @@ Results
 -------
 
 Figures from ``signoff sim signoff/tanphi.toml model --corner CORNER``, nominal (no mismatch sample), model
-fed by the extracted array and schematic blocks.
+fed by the extracted array and schematic blocks. The CI run of commit a9fe081 gave the same figures.
 
 .. list-table::
    :header-rows: 1

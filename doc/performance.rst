@@ -42,6 +42,10 @@ time a clock cycle, ``cpu_s_per_cycle``, at tt and 150 mV.
    * - The same circuit (CI run of commit d13d917, eight sessions at once)
      - 1.27 s
      - 582 s
+   * - The same circuit with the encoder in Icarus through d_cosim and ``xtrtol`` 7 (CI run of commit a9fe081,
+       eight sessions at once)
+     - 1.26 s
+     - 612 s
 
 The extraction keeps every drawn unit and the 72 ring dummies as devices of their own (394 devices against 28
 merged instances in the schematic), which doubles the tone's cost. The second decision in every static run
@@ -55,6 +59,12 @@ corners and samples took up to 1.19 s in CI. The CI run of commit 44188e8 gave 0
 the machine, gave 1.26 s at tt and 0.87 to 1.63 s, and the run of commit d13d917 gave 1.27 s at tt and 0.91
 to 1.67 s. The same circuit moves by a factor of 1.45 at tt from one CI run to another, so the budget is
 missed and the open item ``conv_cpu_budget`` stays.
+
+The encoder joined the tone in commit a9fe081. ngspice drops the truncation tolerance to 1 for the whole circuit
+once an XSPICE device is in it, which made the tone 1.56 s a cycle at tt alone; ``set xtrtol=7`` brings it to
+1.33 s with 4% more time points than without the logic (0.83 s in the same working tree, ``signoff sim`` at
+tt). In the CI run of commit a9fe081 the tt session took 1.26 s a cycle and the others 1.06 to 1.61 s. The
+same session also runs five operating points for the model's agreement, a few seconds of CPU.
 
 Other benches
 -------------
@@ -79,7 +89,21 @@ From the same CI run, eight runs at once.
      - about 45 s
    * - conv at 400 mV (no trip points)
      - 1 a corner
-     - 289 to 318 s
+     - 289 to 318 s (380 to 386 s with the encoder, CI run of commit a9fe081)
+   * - model: the dac bench's table and trip search, five operating points, the eight trip points over
+       +-45 deg, the supply points and ``.noise`` (CI run of commit a9fe081)
+     - 1 a corner
+     - 299 to 331 s
+   * - trim: the dac bench's table and trip search at two or three temperatures, then 252 calibrations in
+       Icarus (CI run of commit a9fe081)
+     - 1 a corner
+     - 221 to 240 s, 171 to 177 s of it in Icarus
+   * - flow: the stock OpenROAD flow on 2 cores and two timing runs (CI run of commit a9fe081)
+     - 1
+     - 4.1 min of wall time
+   * - logic: the cocotb bench and the reset test in Icarus
+     - 1
+     - about 30 s
 
 Sign-off and CI
 ---------------
@@ -105,6 +129,13 @@ drawn array's configuration (DRC, LVS, extraction and the rotation bench in unde
      - 55.9 min
    * - ``.ci/run`` in a fresh clone with an empty HOME (commit d13d917, docs only)
      - 58.1 min
+   * - ``.ci/run`` in a fresh clone with an empty HOME (commit 2df8309, docs only)
+     - 44.1 min
+   * - ``.ci/run`` in a fresh clone with an empty HOME (commit a9fe081: the logic, its flow, the model, trim
+       and logic benches, the encoder in the tone, three planted faults)
+     - 67.5 min (4049 s)
 
-CI stays under its limit of 100 minutes on 8 cores and over its aim of 30 minutes. The first cut's CI run took
+CI stays under its limit of 100 minutes on 8 cores and over its aim of 30 minutes. The run of commit a9fe081
+added the model, trim, logic and flow benches (three corners each, the last two once), the encoder in every
+conv session and a fault that runs the model bench at three corners (the faults took 487 s of wall time). The first cut's CI run took
 58.8 minutes with a schematic array, no dac rows and one ripple session a corner.

@@ -67,24 +67,25 @@ clock, so that its ratio to the clock is exact, and its frequency is part of the
 Residual after calibration
 --------------------------
 
-The trim bench (``signoff sim signoff/tanphi.toml trim`` at each corner) calibrates 252 parts in Icarus under cocotb, with
-the model's words and the DAC table and own offsets measured on the transistors at the corner (extracted array,
+The trim bench (row ``residual_offset``, every corner) calibrates 252 parts in Icarus under cocotb, with the
+model's words and the DAC table and own offsets measured on the transistors at the corner (extracted array,
 other blocks schematic). The cases cover injected offsets up to +-20 mV, the own offset at +-3 sigma (2.6 mV
 sigma), three start phases, and the model's tone with tones 100 Hz either side of it, which stand for the
-typical count error of the fine scan.
+typical count error of the fine scan. The model's input noise is 0.65 mV rms, the model bench's largest
+estimate.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure (CI run of commit a9fe081)
      - Limit
      - tt
      - ss_cold
      - ff_hot
    * - Residual I and Q offset, worst
      - 2 mV
-     - 1.81 mV
-     - 1.31 mV
+     - 1.46 mV
+     - 1.48 mV
      - 1.70 mV
    * - Residual on the model's tone alone
      -
@@ -93,11 +94,13 @@ typical count error of the fine scan.
      - 1.25 mV
    * - Judged at the opposite temperature
      - stretch 2 mV
-     - 1.85 mV (-20 and 85 C)
-     - 1.40 mV (85 C)
+     - 1.51 mV (-20 and 85 C)
+     - 1.52 mV (85 C)
      - 1.69 mV (-20 C)
 
 No code reached a rail, and every calibration took 14432 cycles. The residual is half of the local step
-(1.11 mV) plus the count error. The worst case at tt (1.81 mV) comes from the tone 100 Hz below the model's,
-so a tone away from its exact ratio to the clock leaves about 0.2 mV of margin, and one near a spike of the
-scan does not fit. Each run took about 210 s of CPU, 50 to 70 s of it in ngspice.
+(1.11 mV) plus the count error. The worst cases come from the tones 100 Hz off the model's, so a tone that
+keeps only an approximate ratio to the clock leaves 0.3 to 0.5 mV of margin, and one near a spike of the
+scan does not fit. With 0.3 mV of input noise the first cut of the bench left 1.81 mV at tt: noise spreads
+the counted phases and lowers the count error. Each run took 220 to 240 s of CPU, 50 to 70 s of it in
+ngspice.

@@ -18,42 +18,54 @@ tanphi_ref  --> DACs
 ```
 
 The whole converter is built on transistors and closed over the corners and the mismatch set, and the mirror
-array with its loads is drawn in Magic, extracted and simulated back inside the converter. The phase model
-and its `model` bench are built (`doc/model.rst`) but have not yet been through CI. The calibration and
-encoder logic with its flow, and the trim bench, are not built yet; they stand in `signoff/pending`.
+array with its loads is drawn in Magic, extracted and simulated back inside the converter. The logic beside it
+(`rtl/`: the encoder and the start-up calibration) runs in Icarus under cocotb around the phase model, inside
+every converter session through ngspice's d_cosim, and through the stock OpenROAD flow on sky130hd. The phase
+model takes its parameters from transistor simulations of each corner (`doc/model.rst`).
 
 ## Results
 
 Figures from the `signoff run` of each configuration that `.ci/run` made in a fresh clone of commit
-9e79c53. The converter benches (conv, ripple, dac, comp, array, headroom) simulate the extracted array with
-the other blocks from their schematics; the block benches (bias, startup, ref_loop) are schematic alone.
-Limits are the specification's.
+a9fe081 (67.5 minutes on 8 cores). The converter benches (conv, ripple, dac, comp, array, headroom, model,
+trim) simulate the extracted array with the other blocks from their schematics; the block benches (bias,
+startup, ref_loop) are schematic alone. Limits are the specification's.
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
-| function_typical: code faults at typical, 150 and 400 mV | 0 | 0 | tt | extracted array |
-| function_corners: code faults at every corner, 150 and 400 mV | 0 | 0 | every corner | extracted array |
+| function_typical: code faults at typical, 150 and 400 mV | 0 | 0 | tt | extracted array, encoder in Icarus |
+| function_corners: code faults at every corner, 150 and 400 mV | 0 | 0 | every corner | extracted array, encoder in Icarus |
 | boundary_error: worst boundary error at 150 mV | 10 deg | 0.710 deg | ss_cold | extracted array |
 | boundary_error_mismatch: the same over 6 fixed-seed samples a corner | 10 deg | 3.052 deg | ss_cold, sample 3 | extracted array |
 | boundary_error_stretch (gates nothing) | 6 deg | 3.052 deg | ss_cold, sample 3 | extracted array |
 | ripple_shift: boundary shift under a 30 mV, 1 ns-edge supply ripple (comparators 0 and 4) | 3 deg | 0.398 deg | ff_hot | extracted array |
-| power at typical | 0.9 mW | 0.613 mW | tt | extracted array |
+| residual_offset: I and Q offset after trim of +-20 mV, 252 cases | 2 mV | 1.70 mV | ff_hot | model with the logic, DAC table extracted |
+| calibration_time on a 150 mV tone | 3 ms | 1.804 ms | tt | logic bench |
+| enob: phase ENOB, 150 to 400 mV | 3.5 bit | 3.995 bit | ff_hot, 150 mV | model |
+| enob_stretch (gates nothing) | 3.8 bit at tt | 3.996 bit | tt | model |
+| power at typical | 0.9 mW | 0.614 mW | tt | extracted array |
+| model_agreement: model against transistors on the worst boundary error | 1.5 deg | 0.021 deg | ss_cold | model and extracted array |
 | array_angle: projection angle error, DC | 1 deg | 0.120 deg | every corner | extracted array |
 | array_angle_drawn: projection angle error at 1 MHz, array alone (`signoff/tanphi_array.toml`) | 1 deg | 0.133 deg | ff_hot | extracted |
 | bias_startup: settling after the end of a 1 us or 1 ms ramp | 10 us | 1.78 us | tt | schematic |
 | bias_loop_stability: peak loop gain | -3 dB | -7.09 dB | ff_hot | schematic |
-| enob, enob_stretch | 3.5 bit (stretch 3.8) | not in this run | | model built after it; `signoff sim` figures in `doc/model.rst` |
-| residual_offset, calibration_time, model_agreement | | not measured | | logic not built, conv does not call the model yet (open) |
-| logic_bench, logic_reset, flow_routed, flow_setup_slack, flow_hold_slack | | not measured | | logic not built (open) |
+| logic_bench: failed checks of the cocotb bench | 0 | 0 | | logic bench |
+| logic_reset: unknown outputs after reset | 0 | 0 | | Icarus |
+| flow_routed: violations after detailed routing | 0 | 0 | | OpenROAD flow |
+| flow_setup_slack at 8 MHz, 5% derate | 0 ns | 40.835 ns | slow view | OpenROAD flow, own STA |
+| flow_hold_slack, 5% derate | 0 ns | 0.190 ns | fast view | OpenROAD flow, own STA |
 
-The drawn array's own configuration ends in `SIGNOFF PASS`: zero DRC errors in the kit's KLayout deck and in
-Magic's full rules, an LVS match, and its planted layout fault caught.
+Both configurations end in `SIGNOFF PASS`: every row of `signoff/tanphi.toml` is met and its three planted
+faults (a swapped OTA in the trim reference, a missing strip of a transconductor's degeneration, a reversed Q
+decision in the calibration) are caught, and the drawn array has zero DRC errors in the kit's KLayout deck
+and in Magic's full rules, an LVS match, and its planted layout fault caught.
 
 The project's own rows, from the same run:
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
 | ripple_shift_pairs: the same shift for comparators 1 to 3 and 5 to 7 | 3 deg | 0.352 deg | tt, pair 3 | extracted array |
+| model_agreement_mismatch: the model's agreement in every mismatch session | 1.5 deg | 0.171 deg | ss_cold, sample 6 | model and extracted array |
+| residual_drift (stretch): calibrated codes judged at the opposite temperature | 2 mV | 1.69 mV | ff_hot | model with the logic, DAC table extracted |
 | trim_step: DAC step, input-referred | 2.0 to 2.4 mV | 2.211 to 2.215 mV | every corner | extracted array |
 | trim_step_temperature: the same at -20 and 85 C | 2.0 to 2.4 mV | 2.210 to 2.215 mV | every corner | extracted array |
 | trim_step_spread_i, _q: sigma over mean, 30 samples | 1 % | 0.88 % | ss_cold, I | extracted array |
@@ -70,10 +82,11 @@ The project's own rows, from the same run:
 | ref_loop_phase_margin, ref_loop_gain_margin | 45 deg, 10 dB | 64.0 deg, 13.8 dB | ss_cold | schematic |
 | trim_polarity: trim codes ending on a rail | 0 | 0 | every corner | extracted array |
 
-The run of `signoff/tanphi.toml` ends in `SIGNOFF OPEN`: every row that was measured is met, both planted
-faults are caught, and what is not built stands in `signoff/pending`. It is not signed off. The crossings of
-the supply and temperature ranges (`make crossed`, outside CI) meet every block row but the comparator common
-mode at 1.62 V and 85 C, which is listed in `signoff/pending`.
+`signoff/pending` still lists four items of the project's own, which no row judges: the model leaves out the
+comparators' own noise and their trip points at a moved supply; the comparator common mode misses the headroom
+table at 1.62 V and 85 C, a crossing of the ranges outside the sign-off corners (`make crossed`); the
+calibration tone must keep its ratio to the clock, because its count error is nowhere flat in frequency; and a
+conv session's tone costs more CPU than its budget.
 
 ## Tools
 
@@ -92,7 +105,7 @@ Icarus Verilog with apt where they are missing.
 
 | Command | What it does |
 |---|---|
-| `make demo` | Sets up, netlists the schematics, draws the array, and runs the whole converter at typical on a 150 mV tone, the nominal session alone: trim search, trip points, 16 settling and 256 tone cycles, with its progress as it runs. It prints the figures and every code, and writes `build/demo/codes.png`, the code against input phase. About 7 CPU-minutes. |
+| `make demo` | Sets up, netlists the schematics, draws the array, and runs the whole converter at typical on a 150 mV tone, the nominal session alone: trim search, trip points, 16 settling and 256 tone cycles, with its progress as it runs. It prints the figures and every code, and writes `build/demo/codes.png`, the code against input phase. About 10 CPU-minutes. |
 | `make check` | Sets up, netlists, draws the array, runs the unit tests, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`. This is what CI runs (`.ci/run`). |
 | `make layout` | Draws the mirror array and its loads with `layout/tanphi_array.tcl` into `build/tanphi_array.gds`. |
 | `make layout-figure` | Draws `doc/tanphi_array_layout.png` from the built GDS with KLayout. |
