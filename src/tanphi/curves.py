@@ -20,7 +20,7 @@ def read_trace(path):
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: calibration trace missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
     if not lines or " ".join(lines[0]) != TRACE_HEADER:
         raise MeasurementError(f"{path}: does not begin with '{TRACE_HEADER}'")
     try:
