@@ -87,7 +87,11 @@ class Session:
     def command(self, line):
         start = len(self.lines)
         self.log.write(f"-> {line}\n")
+        started = time.process_time()
         status = self.library.ngSpice_Command(line.encode())
+        spent = time.process_time() - started
+        if spent >= 0.05:
+            self.log.write(f"<- {spent:.2f} s CPU\n")
         text = "\n".join(self.lines[start:])
         if status != 0 or self.exited is not None or ERROR.search(text):
             found = [part for part in self.lines[start:] if ERROR.search(part)] or [f"status {status}, exit {self.exited}"]
