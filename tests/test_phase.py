@@ -160,6 +160,26 @@ def test_flip_beyond_three_degrees_is_found():
     assert flip.low < -7.4 < flip.high
 
 
+def test_narrow_window_widens_where_it_holds_no_flip():
+    tried = []
+
+    def find(window, steps):
+        tried.append(window)
+        return search.bisect_flip(lambda x: (int(x > -7.4), x), -window, window, steps, 1)
+
+    flip = search.widening(find, ((3.0, 7), (12.0, 9)))
+    assert tried == [3.0, 12.0]
+    assert flip.low < -7.4 < flip.high
+
+
+def test_no_flip_in_the_widest_window_names_the_comparator():
+    def find(window, steps):
+        return search.bisect_flip(lambda x: (1, x), -window, window, steps, 3)
+
+    with pytest.raises(phase.NoFlip, match="comparator 3"):
+        search.widening(find, ((3.0, 7), (12.0, 9)))
+
+
 @pytest.mark.parametrize("offset_mv", [-20.0, -3.1, 0.4, 2.0, 17.0])
 def test_trim_rule_cancels_an_offset(offset_mv):
     # A higher code raises the path by 1.95 mV a code, from -30.2 mV at code 0.

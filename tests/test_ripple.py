@@ -1,6 +1,6 @@
 import pytest
 
-from tanphi import ripple, search
+from tanphi import bench, characterise, dac, ripple, search
 from tanphi.phase import MeasurementError, NoFlip
 
 
@@ -65,3 +65,22 @@ def test_worst_case_holds_in_both_orders(shifts, key, value):
 def test_every_window_resolves_a_twentieth_of_a_degree():
     for window, steps in ripple.NEAR_WINDOWS + ripple.CLEAN_WINDOWS + ripple.SWEEP_WINDOWS:
         assert 2 * window / 2 ** steps <= 0.05
+
+
+@pytest.mark.parametrize("windows", [ripple.NEAR_WINDOWS, bench.TRIP_WINDOWS, characterise.TRIP_WINDOWS,
+                                     dac.TRIP_WINDOWS])
+def test_each_window_bisects_on_the_grid_of_the_widest(windows):
+    # A flip inside the narrow window then lands in the same bracket as the wide window alone would give.
+    widest, steps = windows[-1]
+    grid = 2 * widest / 2 ** steps
+    for window, count in windows:
+        assert 2 * window / 2 ** count == pytest.approx(grid)
+        assert (widest - window) / grid == pytest.approx(round((widest - window) / grid))
+
+
+def test_every_held_sweep_edge_falls_inside_its_run():
+    # The clock buffers put the comparators' edge a little after the source's edge at SWEEP_EDGE
+    for before_ns in ripple.HELD_BEFORE_NS:
+        for rising in (True, False):
+            assert ripple.edge(ripple.SWEEP_EDGE - before_ns * 1e-9, rising)[1][0] > 0
+    assert max(ripple.HELD_BEFORE_NS) < min(ripple.CYCLE_BEFORE_NS)

@@ -20,20 +20,27 @@ TONE_START_DEG = 3.7
 BOUNDARY_AMPLITUDE = 0.15  # the boundary rows are at 150 mV alone
 TRIP_WINDOW_DEG = 12.0
 TRIP_STEPS = 9  # 24 deg / 2^9 leaves 0.05 deg
+# Flips of the nominal part and of every mismatch sample so far lie within 2.5 deg of their boundaries, so the
+# search starts in +-3 deg on the same grid and widens only where that window holds no flip.
+TRIP_WINDOWS = ((3.0, 7), (TRIP_WINDOW_DEG, TRIP_STEPS))
 
 # A static run starts at its exact operating point, so its clock edge comes early, and the word is read 8 ns
 # after it: a decision on 0.1 mV takes under 3 ns at ss_cold.
 STATIC_EDGE = 1e-9
-STATIC_STOP = STATIC_EDGE + 8e-9
+STATIC_READ = 8e-9
 STATIC_STEP = 1e-9
 # A decision on a millivolt needs the regeneration integrated finely: with ngspice's default trtol of 7 the
-# comparators decided 1.5 mV inputs the wrong way. The tone keeps the default, because its figures come from
-# the projections and its words are judged only to a sector.
+# comparators decided 1.5 mV inputs the wrong way, and trtol 3 moved the DAC bench's flips by a step of its
+# search at 85 C. The tone keeps the default, because its figures come from the projections and its words are
+# judged only to a sector.
 STATIC_OPTIONS = "trtol=1"
-# The trim search and the trip points read the second decision of a static run. The first starts from SR
-# latches that the operating point leaves metastable, which no decision in operation sees, and it biased every
-# trip point by about -0.7 mV at tt.
-READ_DECISIONS = 2
+# From latches held at a rail a single decision needs no step under 1 ns where nothing moves; the regeneration
+# still takes the steps that trtol 1 asks for. Without it ngspice caps a 9 ns run at 0.18 ns, which the runs from
+# metastable latches keep: with the cap their flips moved by a step of the search.
+STATIC_STEP_CAP = 1e-9
+# The projections that the trim's last window and the trip points read come from the second decision of a run,
+# as the tone's come a period after the decision before.
+SETTLED_DECISIONS = 2
 TONE_OPTIONS = "trtol=7"
 # With any XSPICE device in the circuit (the logic's bridges and d_cosim) ngspice drops trtol to 1 for the whole
 # circuit, which doubled the tone's CPU. The variable xtrtol keeps the tone's own value.
@@ -98,6 +105,7 @@ class Converter:
         self.codes = [0, 0]
         self.first_edge = FIRST_EDGE
         self.fallbacks = 0
+        self.trip_disagreements = 0
         self.with_logic = False
         self.codes_read = None
         self.cpu = {}
@@ -106,12 +114,18 @@ class Converter:
         self.session.source(self._deck("converter_start.sp", []))
         self.check_alive(self.reseed())
 
-    # Nodes that a bench reads beside the projections and outputs, and whether its nodesets put every SR latch
-    # at a rail instead of where the first operating point left it
+    # Nodes that a bench reads beside the projections and outputs, and where the nodesets put the SR latches:
+    # "high" holds every latch with q high, "nearer" at the rail nearer to where the operating point left it,
+    # and "op" where the session's first operating point, with no nodesets, left it: metastable.
+    #
+    # The trim search and the trip points read one decision from latches held high. From the metastable state
+    # a decision read about 0.7 mV low at tt. Held high, the flips equal those of a decision that follows an
+    # earlier one on the same input, because that earlier decision, made from the metastable state, leaves
+    # the latch high near every flip.
     extra_saves = ()
-    latches_at_rail = False
+    latches = "high"
 
-    def reseed(self, logic=None):
+    def reseed(self, logic=None, latches=None):
         """Find the operating point at the present codes with no input, and load the circuit again with every node
         voltage of it as a .nodeset.
 
@@ -120,18 +134,27 @@ class Converter:
         mismatch draw the same when the circuit is loaded again.
 
         With logic, the path of a compiled image of tanphi_digital, the circuit comes back with the logic in Icarus
-        beside it, for the tone alone (see load_logic).
+        beside it, for the tone alone (see load_logic). latches overrides the bench's own rule for the SR latches.
         """
+        latches = latches or self.latches
+        if latches not in ("high", "nearer", "op"):
+            raise ValueError(f"unknown latch state {latches!r}")
         self.session.command("save all")
         self.static_input(0.0, 0.0)
         self.session.run("op")
         start = {name: self.session.vector(name)[0] for name in self.session.names() if "#" not in name}
         self.session.command("destroy all")
         self.session.command("remcirc")
-        if self.latches_at_rail:
-            for k, name in enumerate(OUTPUTS):
-                high = start[name] >= start[f"xcore.db{k}"]
+        latch_nodes = OUTPUTS + [f"xcore.db{k}" for k in range(phase.COMPARATORS)]
+        if not hasattr(self, "metastable"):
+            self.metastable = {name: start[name] for name in latch_nodes}
+        for k, name in enumerate(OUTPUTS):
+            if latches == "op":
+                start[name], start[f"xcore.db{k}"] = self.metastable[name], self.metastable[f"xcore.db{k}"]
+            else:
+                high = latches == "high" or start[name] >= start[f"xcore.db{k}"]
                 start[name], start[f"xcore.db{k}"] = (self.vdd, 0.0) if high else (0.0, self.vdd)
+        self.held = latches != "op"
         saved = [name for pair in PROJECTIONS + GATE_LINES for name in pair] + OUTPUTS
         saved += [CLOCK, "src_ip", "src_in", "src_qp", "src_qn"]
         saved += list(self.extra_saves) + (list(CODE_NODES) if logic else [])
@@ -250,20 +273,21 @@ class Converter:
             self.first_edge = first_edge
             self.session.command(f"alter @vclock[pulse] = [ 0 {self.vdd} {first_edge:.6g} 200p 200p 62.3n 125n ]")
 
-    def static(self, i, q, decisions=1):
+    def static(self, i, q, decisions=1, edge=STATIC_EDGE):
         """The word after a static input, and the projections at the last rising clock edge.
 
-        From the operating point every SR latch starts metastable (q and qb near 0.84 V at tt), which no decision
-        in operation sees. With decisions > 1 the run makes earlier decisions on the same input, a clock period
-        apart, so the one that is read comes from latches that hold a state; its quiet stretches take the tone's
-        step cap.
+        Unless the nodesets hold them at a rail, every SR latch starts metastable from the operating point (q and
+        qb near 0.84 V at tt), which no decision in operation sees. With decisions > 1 the run makes earlier
+        decisions on the same input, a clock period apart; its quiet stretches take the tone's step cap. edge is
+        the first rising clock edge, later where a run must hold a supply edge before it.
         """
-        self.clock(STATIC_EDGE)
+        self.clock(edge)
         self.session.command(f"option {STATIC_OPTIONS}")
         self.static_input(i, q)
         names = ["time", CLOCK] + [name for pair in PROJECTIONS for name in pair] + OUTPUTS
-        stop = STATIC_STOP + (decisions - 1) * PERIOD
-        cpu, values = self._transient(STATIC_STEP, stop, names, TONE_STEP_CAP if decisions > 1 else None)
+        stop = edge + STATIC_READ + (decisions - 1) * PERIOD
+        cap = TONE_STEP_CAP if decisions > 1 else STATIC_STEP_CAP if self.held else None
+        cpu, values = self._transient(STATIC_STEP, stop, names, cap)
         kind = "static" if decisions == 1 else "cycle"
         self.cpu[kind] = self.cpu.get(kind, 0) + cpu
         self.runs[kind] = self.runs.get(kind, 0) + 1
@@ -276,10 +300,10 @@ class Converter:
         word = sum(int(values[name][-1] > self.vdd / 2) << k for k, name in enumerate(OUTPUTS))
         return Static(word, projections)
 
-    def static_phase(self, degrees, amplitude=None, decisions=1):
+    def static_phase(self, degrees, amplitude=None, decisions=1, edge=STATIC_EDGE):
         amplitude = self.amplitude if amplitude is None else amplitude
         return self.static(amplitude * math.cos(math.radians(degrees)), amplitude * math.sin(math.radians(degrees)),
-                           decisions)
+                           decisions, edge)
 
     def tone(self, amplitude, start_deg=TONE_START_DEG):
         """16 settling and 256 recorded cycles of a 31/256 tone. Returns the record and the average power in mW."""
@@ -317,35 +341,31 @@ class Converter:
 
     def trim(self):
         """Both trim codes by the calibration's rule on d4 and d0, from static runs with no input."""
-        seen_projection = ({}, {})
 
         def measure(code_i, code_q):
             self.set_codes(code_i, code_q)
-            decision = self.static(0.0, 0.0, READ_DECISIONS)
-            seen_projection[0][code_i] = decision.projections[4]
-            seen_projection[1][code_q] = decision.projections[0]
+            decision = self.static(0.0, 0.0)
             return search.reads_high(decision.bit(4), decision.bit(0))
 
         codes, searched = search.successive_approximation(measure)
         self.set_codes(*codes)
         self.reseed()
-        self.trim_projections = seen_projection
         return Trim(codes, searched)
 
     def keep_nearer(self, trim, trips):
         """The calibration's last window: of the two codes around the sign change, keep the one nearer to it.
 
         The calibration compares occupancy counts. With no tone, the same comparison is the residual at the sign
-        comparators (P4 and P0 less their trip points), so both candidates are simulated and compared.
+        comparators (P4 and P0 less their trip points), so both candidates are simulated and compared. Their
+        projections are read a period after an earlier decision, as the tone reads its own.
         """
         wanted = [search.neighbours(code) for code in trim.codes]
-        known = self.trim_projections
-        missing = [next((code for code in pair if code not in known[path]), pair[0]) for path, pair in enumerate(wanted)]
-        if any(code not in known[path] for path, code in enumerate(missing)):
-            self.set_codes(*missing)
-            decision = self.static(0.0, 0.0, READ_DECISIONS)
-            known[0].setdefault(missing[0], decision.projections[4])
-            known[1].setdefault(missing[1], decision.projections[0])
+        known = ({}, {})
+        for side in range(2):
+            self.set_codes(wanted[0][side], wanted[1][side])
+            decision = self.static(0.0, 0.0, decisions=SETTLED_DECISIONS)
+            known[0][wanted[0][side]] = decision.projections[4]
+            known[1][wanted[1][side]] = decision.projections[0]
         # P4 is -I, so the I residual is the negative of P4 less its trip point.
         sign = (-1.0, 1.0)
         trip = (trips[4], trips[0])
@@ -359,21 +379,28 @@ class Converter:
         self.set_codes(*chosen)
         return trim
 
-    def trip_points(self, decisions=READ_DECISIONS, window=TRIP_WINDOW_DEG, steps=TRIP_STEPS):
-        """Each comparator's trip point: bisect its flip in static phase over +-window deg around its boundary.
+    def trip_points(self, windows=TRIP_WINDOWS):
+        """Each comparator's trip point: bisect its flip in static phase around its boundary, in the first of the
+        (half-width in deg, steps) windows that holds it.
 
         Returns the differential projection at the flip (V) and the flip phase (deg) of each comparator.
         """
         trips, flips = np.zeros(phase.COMPARATORS), np.zeros(phase.COMPARATORS)
         for k in range(phase.COMPARATORS):
-            flip = self.find_flip(k, k * phase.SECTOR_DEG, window, steps, decisions)
-            trips[k] = 0.5 * (flip.below.projections[k] + flip.above.projections[k])
+            centre = k * phase.SECTOR_DEG
+            flip = search.widening(lambda window, steps: self.find_flip(k, centre, window, steps), windows)
+            # The node a period after an earlier decision sits a few tens of uV off its static level, and the tone
+            # reads its projections there, so the trip point takes that offset from a run at the upper end.
+            later = self.static_phase(flip.high, decisions=SETTLED_DECISIONS)
+            self.trip_disagreements += later.bit(k) != 1
+            offset = later.projections[k] - flip.above.projections[k]
+            trips[k] = 0.5 * (flip.below.projections[k] + flip.above.projections[k]) + offset
             flips[k] = 0.5 * (flip.low + flip.high)
         return trips, flips
 
-    def find_flip(self, k, centre, window, steps, decisions=1):
+    def find_flip(self, k, centre, window, steps, decisions=1, edge=STATIC_EDGE):
         def decide(degrees):
-            result = self.static_phase(degrees, decisions=decisions)
+            result = self.static_phase(degrees, decisions=decisions, edge=edge)
             return result.bit(k), result
 
         return search.bisect_flip(decide, centre - window, centre + window, steps, k)

@@ -14,10 +14,9 @@ from .phase import COMPARATORS, SECTOR_DEG, MeasurementError
 
 INPUT_STEP = 0.010  # V on I or Q, either side of zero
 SUPPLY_STEP = 0.050  # V on VDD, either side of the corner's supply
-# The model takes whatever offsets the part has, so its trip search spans +-45 deg, inside which each
-# comparator's bit changes once. 11 steps leave 0.04 deg.
-TRIP_WINDOW_DEG = 45.0
-TRIP_STEPS = 11
+# The model takes whatever offsets the part has, so its trip search widens to +-45 deg, inside which each
+# comparator's bit changes once. Every window bisects on the grid of the widest, 0.044 deg.
+TRIP_WINDOWS = ((2.8125, 7), (11.25, 9), (45.0, 11))
 CASES = {"zero": (0.0, 0.0), "i+": (INPUT_STEP, 0.0), "i-": (-INPUT_STEP, 0.0),
          "q+": (0.0, INPUT_STEP), "q-": (0.0, -INPUT_STEP)}
 
@@ -276,13 +275,13 @@ def main():
     # Trimmed codes, as an exact calibration ends
     codes = [nearest_code(own[path], steps[path]) for path in dac.PATHS]
     bench.set_codes(*codes)
-    bench.check_alive(bench.reseed())
+    bench.check_alive(bench.reseed(latches="high"))
 
     # Response, supply and trip points at those codes
     response = respond(bench)
     low, high = supply_levels(bench)
     supply = supply_sensitivity(low, high)
-    trips, _ = bench.trip_points(window=TRIP_WINDOW_DEG, steps=TRIP_STEPS)
+    trips, _ = bench.trip_points(windows=TRIP_WINDOWS)
     noise = bench.noise()
 
     parameters_found = parameters(response, codes, trips, steps["i"], steps["q"],

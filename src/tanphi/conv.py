@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 import sys
@@ -76,7 +77,11 @@ def main():
         _, model_residuals = phase.remove_rotation(model.boundaries(
             a, b, model.node_offsets(parameters, trim.codes), parameters.trips, amplitude))
         progress(f"model boundary error {model_error:.3f} deg")
-    converter.load_logic(compile_logic(folder, Path.cwd()))
+    # Only the nominal sessions carry the logic, because the function rows judge their codes. A mismatch
+    # session is judged on boundaries, power and agreement, which come from the projections and the word alone.
+    with_logic = not os.environ.get("SIGNOFF_SEED")
+    if with_logic:
+        converter.load_logic(compile_logic(folder, Path.cwd()))
     converter.session.on_status = ToneProgress(SETTLE_CYCLES + RECORD_CYCLES)
     record, power_mw = converter.tone(amplitude)
     converter.session.on_status = None
@@ -88,9 +93,10 @@ def main():
     samples = phase.sample(phase.read_record(path))
     found = phase.boundaries(samples.phase, samples.projections, trips)
     rotation, residuals = phase.remove_rotation(found)
-    codes = phase.read_codes(*converter.codes_read[:2], converter.codes_read[2], samples.edges, converter.vdd)
+    codes = None
+    if with_logic:
+        codes = phase.read_codes(*converter.codes_read[:2], converter.codes_read[2], samples.edges, converter.vdd)
     faults = phase.code_faults(samples.words, samples.phase, rotation, codes)
-    mismatches = phase.encoder_mismatches(samples.words, codes)
     enob = phase.phase_enob(phase.phase_errors(samples.words, samples.phase, rotation))
     worst_index, worst_error = phase.worst(residuals)
     session_cpu = time.process_time() - started
@@ -106,7 +112,9 @@ def main():
             summary.write(f"{j:8d} {found[j]:10.3f} {residuals[j]:10.3f}\n")
 
     print(f"code_faults = {faults}")
-    print(f"encoder_mismatches = {mismatches}")
+    if with_logic:
+        print(f"encoder_mismatches = {phase.encoder_mismatches(samples.words, codes)}")
+    print(f"logic_in_tone = {int(with_logic)}")
     if with_boundaries:
         print(f"boundary_err_deg = {abs(worst_error):.4f}")
         print(f"worst_boundary = {worst_index}")
@@ -120,6 +128,7 @@ def main():
     print(f"trim_q_code = {trim.codes[1]}")
     print(f"trim_rail = {sum(code in (0, 31) for code in trim.codes)}")
     print(f"op_fallbacks = {converter.fallbacks}")
+    print(f"trip_disagreements = {converter.trip_disagreements}")
     print(f"cpu_s_per_cycle = {per_cycle:.3f}")
     print(f"session_cpu_s = {session_cpu:.1f}")
 

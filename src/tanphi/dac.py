@@ -1,4 +1,5 @@
 import math
+import os
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,8 +16,9 @@ CODES = 1 << BITS
 INJECTED_MV = 20.0  # the largest offset the calibration must remove, either sign
 GAIN_STEP = 0.010  # V, on I and Q at once
 TRIP_CODE = 15
-TRIP_WINDOW = 0.012  # V either side of the operating-point estimate
-TRIP_STEPS = 9  # 24 mV / 2^9 leaves 0.05 mV
+# (V either side of the operating-point estimate, steps): 24 mV / 2^9 leaves 0.05 mV. The comparators' own part
+# has kept every flip within 3.4 mV of the estimate, so the search starts in +-6 mV on the same grid.
+TRIP_WINDOWS = ((0.006, 8), (0.012, 9))
 DRIFT_CELSIUS = (-20.0, 85.0)
 # The reference is in its own state with V_T ln 8 across R0 and both start-up nodes low
 STATE = ("xcore.xref.b", "xcore.xref.e2", "xcore.xref.st", "xcore.xbias.st")
@@ -155,7 +157,7 @@ class DacBench(Converter):
     # A latch left metastable by the first operating point sent later operating points astray in some mismatch
     # samples. The latch holds either state with the clock low, and no projection depends on it.
     extra_saves = STATE
-    latches_at_rail = True
+    latches = "nearer"
 
     def __init__(self, folder, root):
         self.celsius = float(environment("SIGNOFF_TEMP"))
@@ -228,10 +230,11 @@ class DacBench(Converter):
             # d4 is set for I < 0, so its complement rises with I
             return 1 - result.bit(PROJECTION["i"]), result.bit(PROJECTION["q"])
 
-        found = bisect_pair(decide, [centre[path] - TRIP_WINDOW for path in PATHS],
-                            [centre[path] + TRIP_WINDOW for path in PATHS], TRIP_STEPS,
-                            [PROJECTION[path] for path in PATHS])
-        return dict(zip(PATHS, found))
+        def find(window, steps):
+            return bisect_pair(decide, [centre[path] - window for path in PATHS],
+                               [centre[path] + window for path in PATHS], steps, [PROJECTION[path] for path in PATHS])
+
+        return dict(zip(PATHS, search.widening(find, TRIP_WINDOWS)))
 
     def drift(self, celsius, steps):
         """Typical step of each path at another temperature, same process and supply."""
@@ -247,10 +250,12 @@ def main():
     folder = Path(environment("SIGNOFF_DIR"))
     bench = DacBench(folder, Path.cwd())
 
-    # The trip search loads the circuit again at its own code, and the drift at other temperatures
+    # The trip search loads the circuit again at its own code, and the drift at other temperatures. The drift
+    # rows judge the nominal part alone, so a mismatch sample skips the two restarts.
     gains, steps, estimate = bench.table()
     trips = bench.trips(steps, estimate)
-    drift = {other: bench.drift(other, steps) for other in DRIFT_CELSIUS}
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    drift = {} if sample else {other: bench.drift(other, steps) for other in DRIFT_CELSIUS}
 
     figures = []
     for path in PATHS:
@@ -261,15 +266,17 @@ def main():
         bare = estimate[path] + reach(table)
         code, largest = largest_step(table)
         up, down = reach_margins(table, offset)
-        cold, hot = (drift[other][path] for other in DRIFT_CELSIUS)
         for bit in range(BITS):
             figures.append((f"step_{path}_b{bit}_mv", table[bit]))
         figures += [(f"gain_{path}", gains[path]), (f"typical_step_{path}_mv", size), ("typical_step_mv", size),
                     (f"step_max_{path}_mv", abs(largest)), (f"step_max_{path}_code", code),
                     (f"reach_{path}_mv", reach(table)), (f"own_offset_{path}_mv", offset),
                     (f"own_offset_bare_{path}_mv", bare), (f"reach_margin_{path}_pos_mv", up),
-                    (f"reach_margin_{path}_neg_mv", down), (f"step_cold_{path}_mv", cold),
-                    (f"step_hot_{path}_mv", hot), ("step_drift_pct", 100 * abs(hot - cold) / size)]
+                    (f"reach_margin_{path}_neg_mv", down)]
+        if drift:
+            cold, hot = (drift[other][path] for other in DRIFT_CELSIUS)
+            figures += [(f"step_cold_{path}_mv", cold), (f"step_hot_{path}_mv", hot),
+                        ("step_drift_pct", 100 * abs(hot - cold) / size)]
 
     write_steps(folder / "steps.txt", steps)
     for name, value in figures:

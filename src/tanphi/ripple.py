@@ -4,26 +4,33 @@ from pathlib import Path
 
 import numpy as np
 
-from . import phase
-from .bench import TRIP_STEPS, TRIP_WINDOW_DEG, Converter, command, environment
-from .phase import MeasurementError, NoFlip
+from . import phase, search
+from .bench import STATIC_EDGE, TRIP_STEPS, TRIP_WINDOW_DEG, TRIP_WINDOWS, Converter, command, environment
+from .phase import MeasurementError
 
 RIPPLE_V = 0.030  # peak to peak
 EDGE_S = 1e-9
 PAIRS = 4  # a session takes comparators k and k + 4, which sit at the same node level
 
-# Each window leaves the flip within 0.05 deg; a search that finds no flip in one window takes the next.
-NEAR_WINDOWS = ((3.0, 7), (TRIP_WINDOW_DEG, TRIP_STEPS))
+# Each window leaves the flip within 0.05 deg; a search that finds no flip in one window takes the next. The
+# supply has moved no flip by more than 0.4 deg, so the short runs start in +-0.75 deg, whose grid is part of
+# the +-3 deg window's.
+NEAR_WINDOWS = ((0.75, 5), (3.0, 7), (TRIP_WINDOW_DEG, TRIP_STEPS))
 CLEAN_WINDOWS = ((0.4, 4), (3.0, 7), (TRIP_WINDOW_DEG, TRIP_STEPS))
 SWEEP_WINDOWS = ((0.2, 3), (3.0, 7), (TRIP_WINDOW_DEG, TRIP_STEPS))
 
 # SWEEP OF THE EDGE POSITION
-# The swept decision follows one on the same input, so its latch holds a state as in operation. One supply edge
-# is centred this long before its clock edge: in the regeneration (-1 ns), on the edge, through the settling of
-# the nodes (about 8 ns) and gate lines (27 ns at ss_cold), on the reset edge and on the earlier decision.
-# Edges further back are the steady levels.
+# The swept decision comes from a latch that holds a state, as in operation. One supply edge is centred this
+# long before its clock edge: in the regeneration (-1 ns), on the edge, through the settling of the nodes (about
+# 8 ns) and of the gate lines (27 ns at ss_cold), on the reset edge and on the earlier decision. Between these
+# points, and further back, the shift was flat to the 0.05 deg resolution at every corner.
+# Up to the gate lines' settling a run makes one decision from latches held high, with its clock edge late
+# enough for the supply edge to come first. The reset edge and the earlier decision need a decision one period
+# before the one that is read.
+SWEEP_EDGE = 30e-9
+HELD_BEFORE_NS = (-1, 0, 2, 8, 27)
+CYCLE_BEFORE_NS = (62.5, 125)
 SWEEP_DECISIONS = 2
-EDGE_BEFORE_NS = (-1, 0, 2, 4, 8, 15, 27, 54, 62.5, 125)
 
 
 def edge(centre, rising):
@@ -58,13 +65,8 @@ def comparators(pair):
 
 def flip_near(find, centre, windows):
     """The flip phase from find(centre, window, steps), widening the window while no flip is found."""
-    for window, steps in windows:
-        try:
-            flip = find(centre, window, steps)
-            return 0.5 * (flip.low + flip.high)
-        except NoFlip as error:
-            missed = error
-    raise missed
+    flip = search.widening(lambda window, steps: find(centre, window, steps), windows)
+    return 0.5 * (flip.low + flip.high)
 
 
 def worst_case(shifts):
@@ -86,37 +88,50 @@ def main():
     trim = converter.trim()
     converter.keep_nearer(trim, np.zeros(phase.COMPARATORS))
 
-    cases, swept = {}, {}
-    with open(folder / "summary.txt", "w") as summary:
-        summary.write(f"trim codes I {trim.codes[0]} Q {trim.codes[1]}\n")
-        for k in chosen:
-            # SHORT RUNS FROM THE OPERATING POINT
-            summary.write(f"comparator {k}, short runs\ncase  flip_deg  shift_deg\n")
-            converter.supply([(0, 0), (1, 0)])
-            clean = converter.find_flip(k, k * phase.SECTOR_DEG, TRIP_WINDOW_DEG, TRIP_STEPS)
-            clean_deg = 0.5 * (clean.low + clean.high)
-            summary.write(f"clean  {clean_deg:9.3f}\n")
-            for name, points in conditions(converter.clock_edge).items():
-                converter.supply(points)
-                flip = flip_near(lambda *window: converter.find_flip(k, *window), clean_deg, NEAR_WINDOWS)
-                # Rounded so that shifts on the same bisection grid compare equal in the worst pick
-                cases[(k, name)] = round(flip - clean_deg, 4)
-                summary.write(f"{name}  {flip:9.3f}  {flip - clean_deg:9.3f}\n")
+    cases, swept, clean = {}, {}, {}
+    lines = {k: [] for k in chosen}
 
-            # SWEPT EDGE AFTER AN EARLIER DECISION
+    # SHORT RUNS FROM THE OPERATING POINT
+    # The latches start where the operating point leaves them, metastable, as these cases were first run.
+    converter.supply([(0, 0), (1, 0)])
+    converter.reseed(latches="op")
+    for k in chosen:
+        lines[k].append(f"comparator {k}, short runs\ncase  flip_deg  shift_deg")
+        converter.supply([(0, 0), (1, 0)])
+        clean[k] = flip_near(lambda *window: converter.find_flip(k, *window), k * phase.SECTOR_DEG, TRIP_WINDOWS)
+        lines[k].append(f"clean  {clean[k]:9.3f}")
+        for name, points in conditions(converter.clock_edge).items():
+            converter.supply(points)
+            flip = flip_near(lambda *window: converter.find_flip(k, *window), clean[k], NEAR_WINDOWS)
+            # Rounded so that shifts on the same bisection grid compare equal in the worst pick
+            cases[(k, name)] = round(flip - clean[k], 4)
+            lines[k].append(f"{name}  {flip:9.3f}  {flip - clean[k]:9.3f}")
+
+    # SWEPT EDGE FROM LATCHES THAT HOLD A STATE
+    converter.supply([(0, 0), (1, 0)])
+    converter.reseed(latches="high")
+    sweeps = ((1, SWEEP_EDGE, HELD_BEFORE_NS, "one decision from latches held high"),
+              (SWEEP_DECISIONS, STATIC_EDGE, CYCLE_BEFORE_NS, "a decision one period after another"))
+    for k in chosen:
+        for decisions, first_edge, positions, how in sweeps:
             def find(centre, window, steps):
-                return converter.find_flip(k, centre, window, steps, SWEEP_DECISIONS)
+                return converter.find_flip(k, centre, window, steps, decisions, first_edge)
 
             converter.supply([(0, 0), (1, 0)])
-            settled = flip_near(find, clean_deg, CLEAN_WINDOWS)
+            settled = flip_near(find, clean[k], CLEAN_WINDOWS)
             decision = converter.clock_edge
-            summary.write(f"comparator {k}, swept edge\nclean  {settled:9.3f}\nedge  before_ns  flip_deg  shift_deg\n")
-            for before_ns in EDGE_BEFORE_NS:
+            lines[k].append(f"comparator {k}, swept edge, {how}\nclean  {settled:9.3f}\nedge  before_ns  flip_deg  shift_deg")
+            for before_ns in positions:
                 for rising in (True, False):
                     converter.supply(edge(decision - before_ns * 1e-9, rising))
                     flip = flip_near(find, settled, SWEEP_WINDOWS)
                     swept[(k, before_ns, rising)] = round(flip - settled, 4)
-                    summary.write(f"{'rising' if rising else 'falling'}  {before_ns:6.1f}  {flip:9.3f}  {flip - settled:9.3f}\n")
+                    lines[k].append(f"{'rising' if rising else 'falling'}  {before_ns:6.1f}  {flip:9.3f}  {flip - settled:9.3f}")
+
+    with open(folder / "summary.txt", "w") as summary:
+        summary.write(f"trim codes I {trim.codes[0]} Q {trim.codes[1]}\n")
+        for k in chosen:
+            summary.write("\n".join(lines[k]) + "\n")
 
     edges = [value for (k, name), value in cases.items() if "edge" in name]
     levels = [value for (k, name), value in cases.items() if "level" in name]

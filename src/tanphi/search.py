@@ -76,3 +76,13 @@ def bisect_flip(decide, low, high, steps, comparator):
         if not bit:
             raise NoFlip(comparator, *start)
     return Flip(low, high, below, above)
+
+
+def widening(find, windows):
+    """find(window, steps) in each window in turn until one holds a flip. The last window's NoFlip is raised."""
+    for window, steps in windows:
+        try:
+            return find(window, steps)
+        except NoFlip as error:
+            missed = error
+    raise missed
