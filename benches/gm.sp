@@ -55,8 +55,10 @@ let err_neg = (ihalf[0]-ihalf[40])/(-0.4*slope) - 1
 let lin_err_pct = 100*max(abs(err_pos), abs(err_neg))
 let line = v(gp) - v(gn)
 let offset_mv = -1000*line[40]*0.02/(line[41]-line[39])
+let offset_abs_mv = abs(offset_mv)
 echo r_eff_kohm = $&r_eff_kohm
 echo offset_mv = $&offset_mv
+echo offset_abs_mv = $&offset_abs_mv
 echo di_150_ua = $&di_150_ua
 echo di_400_ua = $&di_400_ua
 echo lin_err_pct = $&lin_err_pct
