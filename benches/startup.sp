@@ -59,7 +59,13 @@ foreach ramp 1e-6 1e-3
   save i(vmn) i(vmp) i(vmd)
   let stop = $ramp + 40e-6
   set stop = "$&stop"
-  tran 10n $stop 0 0.2u
+  * The slow ramp takes a longer first step: from 10 ns, at ff_hot, ngspice spent 5000 steps and 8 minutes in the
+  * first 0.4 us, where the supply is under a millivolt and the transconductors' body nodes sit at microvolts.
+  set step = 10n
+  if $ramp > 1e-5
+    set step = 100n
+  end
+  tran $step $stop 0 0.2u
 
   let fin_n = i(vmn)[length(time) - 1]
   let fin_p = i(vmp)[length(time) - 1]
