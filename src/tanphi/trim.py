@@ -253,17 +253,21 @@ def read_codes(path, count):
 
 
 def calibrate(root, folder, table, cases_run):
-    """Every case in one Icarus run under cocotb, each part its own instance of the logic."""
+    """Every case in one Verilator run under cocotb, each part its own instance of the logic.
+
+    Every part starts from reset, so two-state simulation loses nothing here; Icarus took three times the CPU for
+    the same codes.
+    """
     from cocotb_tools.runner import get_runner
 
     from .logic import SOURCES
 
     folder = Path(folder).resolve()
     write_cases(folder / "trim_cases.json", table, cases_run)
-    runner = get_runner("icarus")
+    runner = get_runner("verilator")
     build = folder / "cocotb"
     runner.build(sources=[root / name for name in SOURCES] + [root / "benches/trim_array.sv"],
-                 hdl_toplevel="trim_array", build_dir=build, build_args=["-g2012"],
+                 hdl_toplevel="trim_array", build_dir=build, timescale=("1ns", "1ps"),
                  parameters={"COUNT": len(cases_run)}, always=True, log_file=folder / "cocotb_build.log")
     # The runner hands the simulator this process's import path
     sys.path[:0] = [str(root / "src"), str(root / "benches")]
