@@ -111,8 +111,9 @@ tone:
      -
      - cal_done rises 14432 cycles (1.804 ms) after reset
 
-The calibration's figures come from the logic in Icarus with the model's words (logic and trim benches); the
-DAC table and own offsets in the trim bench come from the transistors at each corner (extracted).
+The calibration's figures come from the logic with the model's words, in Icarus (logic bench) and Verilator
+(trim bench); the DAC table and own offsets in the trim bench come from the transistors at each corner
+(extracted).
 
 .. list-table::
    :header-rows: 1

@@ -55,7 +55,7 @@ First review
      - Fails residual_offset
      - Step held at 2.21 mV and flat (FC1, RV1), own offset at the sign comparators 2.35 to 2.54 mV sigma (30 samples a corner), and
        the tone chosen from a scan of count error: 968.4 kHz (0.12105 of the clock), 0.38 mV of count error.
-     - Row ``residual_offset`` (trim bench, every corner): 252 calibrations in Icarus with the model of the
+     - Row ``residual_offset`` (trim bench, every corner): 252 calibrations in Verilator with the model of the
        corner, its DAC table and own offsets from the transistors, over +-20 mV injected, +-3 sigma of own
        offset, three tones and three start phases. Worst residual 1.46, 1.48 and 1.70 mV at tt, ss_cold and ff_hot (CI run of commit a9fe081), with no code on a rail. ``make tone-scan`` records the count error
        against tone frequency. The error is nowhere flat, so the tone must come from the clock's crystal

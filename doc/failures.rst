@@ -251,3 +251,50 @@ Logic in the converter session
 - **Stuck-bit test too strict.** The first unit test expected code faults to equal the invalid words of a
   stream with d3 held high, but a held bit also turns one valid word into another valid word two sectors
   away. Fix: the test asks for at least the invalid words.
+
+Sign-off run time
+-----------------
+
+- **Projections read too early in a short run.** With the trim search and the trip search moved to runs of one
+  decision from latches held high, the flips stayed those of the runs of two decisions at every corner, but the
+  projections sampled at the clock edge lacked the 10 to 90 uV that the earlier decision leaves on the nodes.
+  That moved trip points by up to 0.09 mV, and in the ripple session at ff_hot it tipped the last window's
+  choice from code 15 to code 16 on both paths. Fix: the bisection runs on
+  one decision, and the projections that give a value (both candidates of the last window, and one run at
+  the upper end of each flip) come from a run of two decisions, as the tone reads its own.
+- **Metastable latches lost on reloading.** The ripple session's short runs must start from the metastable
+  latches that the session's first operating point leaves, but a reload after the trim search took its
+  operating point from nodesets that held every latch high, so the latches came back held. Fix: the session
+  keeps the latch voltages of its first operating point and sets them as the nodesets of those runs.
+- **Circuit reloaded on a moved supply.** The first ripple session of the new order reloaded the circuit for
+  its swept runs while the supply still stood 15 mV high from the last short run, and the reload check saw a
+  projection node move by 14.7 mV and stopped the session. Fix: the supply is set back before every reload.
+- **Step cap on metastable decisions.** A 1 ns step cap, which leaves the flips of runs from held latches
+  unchanged, moved the flips of the ripple's short runs from metastable latches by a step of the search (the
+  shift at tt, pair 3, from 0.352 to 0.305 deg). Fix: those runs keep ngspice's own cap of 0.18 ns.
+- **trtol 3 in the DAC bench.** A truncation tolerance of 3 in place of 1 gave the same flips in the converter
+  session at every corner and cut its trip search by a third, but in the DAC bench at 85 C it moved the I and
+  Q own offsets by one and two steps of the search (0.05 and 0.09 mV), which moved residual_drift from 1.51
+  to 1.60 mV. Fix: none kept; every static run stays at trtol 1.
+- **Start-up bench stuck near 0 V.** With signoff's start-up settings (``ngbehavior=hsa`` and
+  ``ng_nomodcheck``), the 1 ms ramp at ff_hot took 5000 steps and most of 8.5 CPU-minutes in its first 0.4 us,
+  where the supply is under a millivolt and the body nodes of the transconductors' devices jitter at
+  microvolts. First steps of 1 and 10 ns both fell into it, and 50, 100 and 200 ns did not. Raising gmin to
+  1e-10 helped only in part and moved the settle times. Fix: the slow ramp's transient takes a 100 ns first
+  step; its figures and those of the 1 us ramp are unchanged at every corner.
+- **Nodesets for the first operating point.** Starting the session's first operating point from nodesets near
+  the conducting state of the bias and reference (as the start-up bench does), or solving it with KLU, still
+  ended in gmin stepping at tt and took as long (6.2 to 7.7 s), and it left all eight SR latches metastable
+  where the plain start leaves five of them at a rail. The ripple's short runs start from that state, so their
+  figures would have moved. spice3 gmin stepping in place of the dynamic one (``gminsteps`` 10 or 20) took
+  4.9 s, but fell over to source stepping and also left every latch metastable. Fix: none kept; the first
+  operating point starts from 0 V with the sparse solver and ngspice's own stepping.
+- **Logic image under a path with capitals.** A conv session run from a copy of the project in a folder named
+  with a capital letter loaded no logic: ngspice lowers the case of the netlist line that names the compiled
+  image, so d_cosim found no file and the tone's codes gave 208 code faults at tt. Fix: the session stops with
+  that reason before it loads the logic; the project must sit under a path in lower case.
+- **Ring dummies simulated.** The extracted array keeps its 72 ring dummies as devices, each with all four
+  terminals on VSS: they carry no current and their capacitances join VSS to itself, yet ngspice evaluated
+  their models at every time point, 10% of the converter's devices. Fix: the converter sessions simulate a copy
+  of the extracted netlist without MOSFETs whose terminals share one net (``tanphi.netlist``); a 32-cycle tone
+  at tt gave the same projections to the last digit with 15% less CPU.

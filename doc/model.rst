@@ -34,8 +34,9 @@ the other blocks from their schematics, and fills every parameter in that one se
        level. What every other node carries beyond them is its own offset. The result is checked against the
        dac bench's trip search at code 15 (within 0.5 mV).
    * - Trip points (``trips``)
-     - Each comparator's flip bisected in static phase at 150 mV over +-45 deg, read from the second
-       decision, as the converter session does over +-12 deg.
+     - Each comparator's flip bisected in static phase at 150 mV on runs of one decision from latches held
+       high, in windows that widen from +-2.8 to +-45 deg on one grid of 0.044 deg. The trip point is the
+       projection at the flip a period after an earlier decision, as the converter session reads it.
    * - Supply sensitivity (``supply``)
      - Node levels with no input at VDD +-50 mV. A node that rises with VDD counts as a trip point that falls.
    * - Input noise (``input_noise``)
@@ -101,7 +102,9 @@ The tt figures come from the run with the final +-45 deg trip search, and the fi
 +-12 deg search gave the same ENOB to 0.001 bit. CPU times are from runs that shared the machine with other
 work. With the planted transconductor fault (``tests/cases/gm_folding_resistor.patch``) the same runs give an
 input offset of 65.9, 57.5 and 77.2 mV on I and Q, trim codes at 31, and a phase ENOB of 2.91, 3.24 and
-2.53 bit at tt, ss_cold and ff_hot.
+2.53 bit at tt, ss_cold and ff_hot. The fault is now judged on the transconductor alone, by the row
+``gm_offset`` of the gm bench (65.6, 57.2 and 76.9 mV against 1 mV), which takes seconds where the model bench
+took minutes at every corner.
 
 The noise comes mostly from the transconductors' tail sources and gate-line diodes and from the 13 to 18 array
 units on each node, and at 150 mV it is about 0.2 deg rms. The boundary error at 150 mV comes mostly from

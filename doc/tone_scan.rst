@@ -67,7 +67,7 @@ clock, so that its ratio to the clock is exact, and its frequency is part of the
 Residual after calibration
 --------------------------
 
-The trim bench (row ``residual_offset``, every corner) calibrates 252 parts in Icarus under cocotb, with the
+The trim bench (row ``residual_offset``, every corner) calibrates 252 parts in Verilator under cocotb, with the
 model's words and the DAC table and own offsets measured on the transistors at the corner (extracted array,
 other blocks schematic). The cases cover injected offsets up to +-20 mV, the own offset at +-3 sigma (2.6 mV
 sigma), three start phases, and the model's tone with tones 100 Hz either side of it, which stand for the

@@ -1,6 +1,6 @@
 import pytest
 
-from tanphi.netlist import logical_lines, read_subcircuit, subcircuit
+from tanphi.netlist import idle_device, logical_lines, read_subcircuit, subcircuit, without_idle_devices
 from tanphi.phase import MeasurementError
 
 NETLIST = """* two cells
@@ -41,3 +41,31 @@ def test_a_netlist_file_is_read(tmp_path):
     assert read_subcircuit(path, "first") == [".subckt first a b", "r1 a b 1k", ".ends"]
     with pytest.raises(MeasurementError):
         read_subcircuit(tmp_path / "missing.spice", "first")
+
+
+ARRAY = """.subckt tanphi_array VDD VSS gIp p4p
+X0 p4p gIp VSS VSS sky130_fd_pr__nfet_01v8 ad=0.435 pd=3.58 as=0.435 ps=3.58 w=1.5 l=8
+X7 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 ad=0.435 pd=3.58
++ as=187.92 ps=1.54656k w=1.5 l=8
+X8 vss VSS VSS VSS sky130_fd_pr__pfet_01v8 w=1.5 l=8
+X9 VSS VSS VSS VSS sky130_fd_pr__res_high_po_1p41 l=172.77
+X10 p4p p4p p4p VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8
+.ends tanphi_array
+"""
+
+
+def test_only_mosfets_on_one_net_are_idle():
+    lines = logical_lines(ARRAY)
+    assert [line.split()[0] for line in lines if idle_device(line)] == ["X7", "X8"]
+
+
+def test_idle_devices_are_left_out_of_the_copy(tmp_path):
+    source, target = tmp_path / "cells.spice", tmp_path / "simulated.spice"
+    source.write_text(ARRAY)
+    assert without_idle_devices(source, target) == 2
+    text = target.read_text()
+    assert text.startswith("* written by tanphi.netlist.without_idle_devices")
+    kept = [line.split()[0] for line in text.splitlines() if line.startswith("X")]
+    assert kept == ["X0", "X9", "X10"]
+    with pytest.raises(MeasurementError):
+        without_idle_devices(tmp_path / "missing.spice", target)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import phase, search
+from . import netlist, phase, search
 from .ngspice import Session, SimulationError
 
 CLOCK_HZ = 8e6
@@ -110,13 +110,18 @@ class Converter:
         self.codes_read = None
         self.cpu = {}
         self.runs = {}
+        # The array's ring dummies have every terminal on VSS: left out, the tone took 15% less CPU and gave the
+        # same projections to the last digit (tt, 32 cycles).
+        self.netlist = self.folder / "cells_simulated.spice"
+        self.idle_devices = netlist.without_idle_devices(Path(environment("SIGNOFF_NETLIST")), self.netlist)
         self.session = Session(self.folder / "ngspice.log")
         self.session.source(self._deck("converter_start.sp", []))
         self.check_alive(self.reseed())
 
     # Nodes that a bench reads beside the projections and outputs, and where the nodesets put the SR latches:
     # "high" holds every latch with q high, "nearer" at the rail nearer to where the operating point left it,
-    # and "op" where the session's first operating point, with no nodesets, left it: metastable.
+    # and "op" where the session's first operating point, with no nodesets, left it: as its gmin stepping ends,
+    # some latches metastable (q and qb at 0.84 V) and the others at a rail (three and five of eight at tt).
     #
     # The trim search and the trip points read one decision from latches held high. From the metastable state
     # a decision read about 0.7 mV low at tt. Held high, the flips equal those of a decision that follows an
@@ -216,7 +221,7 @@ class Converter:
         deck.write_text("\n".join([
             f"* converter session, {os.environ.get('SIGNOFF_CORNER', 'no corner')}",
             f".include {environment('SIGNOFF_HEADER')}",
-            f".include {environment('SIGNOFF_NETLIST')}",
+            f".include {self.netlist}",
             f".include {self.root / 'spice/tanphi_core.spice'}",
             f".include {self.root / 'benches/converter.sp'}",
             *lines, ".end", ""]))
@@ -276,10 +281,10 @@ class Converter:
     def static(self, i, q, decisions=1, edge=STATIC_EDGE):
         """The word after a static input, and the projections at the last rising clock edge.
 
-        Unless the nodesets hold them at a rail, every SR latch starts metastable from the operating point (q and
-        qb near 0.84 V at tt), which no decision in operation sees. With decisions > 1 the run makes earlier
-        decisions on the same input, a clock period apart; its quiet stretches take the tone's step cap. edge is
-        the first rising clock edge, later where a run must hold a supply edge before it.
+        Unless the nodesets hold them at a rail, the SR latches start where the first operating point left them,
+        some metastable (q and qb near 0.84 V at tt), which no decision in operation sees. With decisions > 1 the
+        run makes earlier decisions on the same input, a clock period apart; its quiet stretches take the tone's
+        step cap. edge is the first rising clock edge, later where a run must hold a supply edge before it.
         """
         self.clock(edge)
         self.session.command(f"option {STATIC_OPTIONS}")

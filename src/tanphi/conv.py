@@ -38,8 +38,15 @@ class ToneProgress:
 
 
 def compile_logic(folder, root):
-    """tanphi_digital compiled for Icarus, as d_cosim loads it."""
+    """tanphi_digital compiled for Icarus, as d_cosim loads it.
+
+    ngspice lowers the case of the image's path in the netlist line that names it, so a project folder with
+    capitals left d_cosim without its image and the tone without codes (208 code faults at tt).
+    """
     image = folder / "tanphi_digital.vvp"
+    if str(image) != str(image).lower():
+        raise SimulationError(f"ngspice would load the logic from {str(image).lower()}: run from a folder whose path "
+                              "has no capitals")
     log = folder / "logic_build.log"
     with open(log, "w") as stream:
         done = subprocess.run(["iverilog", "-g2012", "-o", str(image), *[str(root / name) for name in SOURCES]],

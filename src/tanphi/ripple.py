@@ -92,7 +92,7 @@ def main():
     lines = {k: [] for k in chosen}
 
     # SHORT RUNS FROM THE OPERATING POINT
-    # The latches start where the operating point leaves them, metastable, as these cases were first run.
+    # The latches start where the first operating point leaves them, some metastable, as these cases were first run.
     converter.supply([(0, 0), (1, 0)])
     converter.reseed(latches="op")
     for k in chosen:
