@@ -44,11 +44,12 @@ First review
    * - DR4
      - A trip-point search over +-3 deg finds no flip for a comparator beyond 3 deg and voids the run.
      - Fails boundary_error_mismatch
-     - Bisection over +-12 deg from operating points, and a non-zero exit naming the comparator when the
-       ends agree.
+     - Bisection from operating points in +-3 deg, widening to +-12 deg on the same grid where the narrow
+       window holds no flip, and a non-zero exit naming the comparator when the ends of the widest agree.
      - ``make review-offset`` plants 20 mV (4.8 deg) on comparator 3 in a copy of the project and runs the
-       conv bench there. Unit tests ``test_trip_search_with_no_flip_names_the_comparator`` and
-       ``test_flip_beyond_three_degrees_is_found``.
+       conv bench there. Unit tests ``test_trip_search_with_no_flip_names_the_comparator``,
+       ``test_flip_beyond_three_degrees_is_found``, ``test_narrow_window_widens_where_it_holds_no_flip`` and
+       ``test_no_flip_in_the_widest_window_names_the_comparator``.
    * - DR5
      - A 5-bit DAC step of 2.4 mV, a tone near 1/8 of the clock and a short range at the low-step corner
        leave more than 2 mV after trim.
@@ -195,8 +196,10 @@ Review of the first cut
        (27 ns time constant at ss_cold).
      - ripple_shift may read low
      - The ripple bench runs one session for each pair of comparators (k and k + 4), and each session also
-       sweeps a rising and a falling edge to 10 positions from 1 ns after to 125 ns before the decision,
-       with a decision one period earlier so that the latches hold a state.
+       sweeps a rising and a falling edge to 7 positions from 1 ns after to 125 ns before the decision: in
+       the regeneration, on the clock edge, through the nodes' and the gate lines' settling (2, 8 and 27 ns)
+       from latches held high, and on the reset edge and the earlier decision (62.5 and 125 ns) a period
+       after an earlier decision. Between these points the shift was flat to 0.05 deg at every corner.
      - Rows ``ripple_shift`` (locked, pair 0) and ``ripple_shift_pairs`` (pairs 1 to 3), every corner.
    * - FC5
      - A conv session cost 9 to 32 CPU-minutes and CI took 59 minutes on 8 cores.
@@ -250,14 +253,17 @@ Review of the revised plan
      - Each analysis in a session with d_cosim calls vvp_init again, which libvvp leaves undefined.
      - Crash or undefined state once the encoder is in conv
      - The deck with d_cosim is loaded only for the tone.
-     - conv loads tanphi_digital through d_cosim for the tone alone, with no operating point after the load.
+     - conv loads tanphi_digital through d_cosim for the tone alone, with no operating point after the load,
+       and only in the nominal sessions, whose function rows judge codes; the mismatch sessions are judged
+       on boundaries, power and agreement, which the logic does not touch.
        In the CI run of commit a9fe081 every one of the 24 conv sessions (three corners, 150 and 400 mV, six
        samples a corner) ran with the encoder in: 0 code faults and 0 encoder mismatches in each.
    * - RV5
      - The extracted array keeps every unit, a merged extraction would give a share one unit's mismatch, and
        the FC1 sample rows and a swept ripple bring CI near its limit.
      - Wrong mismatch, or CI near its limit
-     - The converter benches simulate Magic's own extraction, in which every drawn unit is its own device.
+     - The converter benches simulate Magic's own extraction, in which every drawn unit is its own device,
+       less the 72 ring dummies, whose four terminals all sit on VSS and which change no node equation.
        The FC1 rows come from about seven operating points and two short bisections a sample, and ripple is
        split into four sessions a corner.
      - The dac bench takes 21 to 45 CPU-seconds a run (CI runs of commits 9e79c53 and 44188e8). The run-time notes record CI's wall time and

@@ -296,5 +296,14 @@ Sign-off run time
 - **Ring dummies simulated.** The extracted array keeps its 72 ring dummies as devices, each with all four
   terminals on VSS: they carry no current and their capacitances join VSS to itself, yet ngspice evaluated
   their models at every time point, 10% of the converter's devices. Fix: the converter sessions simulate a copy
-  of the extracted netlist without MOSFETs whose terminals share one net (``tanphi.netlist``); a 32-cycle tone
-  at tt gave the same projections to the last digit with 15% less CPU.
+  of the extracted netlist in which each dummy stands in as a subcircuit with no transistor (``tanphi.netlist``);
+  a 32-cycle tone at tt gave the same projections to the last digit with 15% less CPU.
+- **Mismatch draws shifted by the dummies left out.** The first cut of that copy dropped the dummies. Its CI
+  run (commit 2d33cd6) gave the nominal sessions' figures unchanged but a new draw in every mismatch sample:
+  ngspice draws mismatch in netlist order, so every device after the first dummy took other draws, and the
+  worst boundary error over the mismatch set went from 3.052 to 1.971 deg, the trim reach rows by up to
+  1.5 mV. Fix: each dummy stands in as a subcircuit that makes the same four draws as the kit's NMOS and holds
+  one resistor across its own net, and the session's first operating point takes the extracted netlist as it is,
+  so the reload check compares the two and stops at a changed draw (it did, at 7.6 mV, before the draws were
+  counted right). Mismatch samples 1 and 2 at tt then gave the same projections to the last digit as with the
+  extracted netlist.

@@ -59,13 +59,17 @@ def test_only_mosfets_on_one_net_are_idle():
     assert [line.split()[0] for line in lines if idle_device(line)] == ["X7", "X8"]
 
 
-def test_idle_devices_are_left_out_of_the_copy(tmp_path):
+def test_idle_devices_stand_in_with_their_draw(tmp_path):
     source, target = tmp_path / "cells.spice", tmp_path / "simulated.spice"
     source.write_text(ARRAY)
-    assert without_idle_devices(source, target) == 2
-    text = target.read_text()
-    assert text.startswith("* written by tanphi.netlist.without_idle_devices")
-    kept = [line.split()[0] for line in text.splitlines() if line.startswith("X")]
-    assert kept == ["X0", "X9", "X10"]
+    assert without_idle_devices(source, target) == 1
+    lines = target.read_text().splitlines()
+    assert lines[0].startswith("* written by tanphi.netlist.without_idle_devices")
+    assert sum(line.count("agauss") for line in lines) == 4
+    devices = [line for line in lines if line.startswith("X")]
+    assert [line.split()[0] for line in devices] == ["X0", "X7", "X8", "X9", "X10"]
+    assert devices[1] == "X7 VSS VSS VSS VSS tanphi_idle"
+    assert devices[2].startswith("X8 vss VSS VSS VSS sky130_fd_pr__pfet_01v8")  # no stand-in for its model
+    assert devices[0].endswith("w=1.5 l=8") and devices[3].endswith("l=172.77")
     with pytest.raises(MeasurementError):
         without_idle_devices(tmp_path / "missing.spice", target)

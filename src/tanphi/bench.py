@@ -49,6 +49,9 @@ TONE_STEP = 2.5e-9
 # The tone's quiet stretches between clock edges need no finer step than 5 ns: half the time points were there.
 TONE_STEP_CAP = 5e-9
 
+# The deck of a session's first operating point, the one load that takes the extracted netlist unchanged
+START_DECK = "converter_start.sp"
+
 PROJECTIONS = [(f"xcore.p{k}p", f"xcore.p{k}n") for k in range(phase.COMPARATORS)]
 GATE_LINES = [("xcore.gip", "xcore.gin"), ("xcore.gqp", "xcore.gqn")]  # I, Q
 OUTPUTS = [f"d{k}" for k in range(phase.COMPARATORS)]
@@ -110,12 +113,15 @@ class Converter:
         self.codes_read = None
         self.cpu = {}
         self.runs = {}
-        # The array's ring dummies have every terminal on VSS: left out, the tone took 15% less CPU and gave the
-        # same projections to the last digit (tt, 32 cycles).
+        # The array's ring dummies have every terminal on VSS. The first operating point takes the extracted
+        # netlist as it is; every later load takes a stand-in for each dummy that keeps its mismatch draw but has
+        # no transistor, so that the reload check below compares the two (a changed draw moves a node by mV).
+        # The tone took 15% less CPU and gave the same projections to the last digit (tt, 32 cycles).
+        self.extracted = Path(environment("SIGNOFF_NETLIST"))
         self.netlist = self.folder / "cells_simulated.spice"
-        self.idle_devices = netlist.without_idle_devices(Path(environment("SIGNOFF_NETLIST")), self.netlist)
+        self.idle_devices = netlist.without_idle_devices(self.extracted, self.netlist)
         self.session = Session(self.folder / "ngspice.log")
-        self.session.source(self._deck("converter_start.sp", []))
+        self.session.source(self._deck(START_DECK, []))
         self.check_alive(self.reseed())
 
     # Nodes that a bench reads beside the projections and outputs, and where the nodesets put the SR latches:
@@ -221,7 +227,7 @@ class Converter:
         deck.write_text("\n".join([
             f"* converter session, {os.environ.get('SIGNOFF_CORNER', 'no corner')}",
             f".include {environment('SIGNOFF_HEADER')}",
-            f".include {self.netlist}",
+            f".include {self.extracted if name == START_DECK else self.netlist}",
             f".include {self.root / 'spice/tanphi_core.spice'}",
             f".include {self.root / 'benches/converter.sp'}",
             *lines, ".end", ""]))

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import search
-from .bench import Converter, command, environment
+from .bench import START_DECK, Converter, command, environment
 from .ngspice import SimulationError
 from .phase import MeasurementError, NoFlip
 
@@ -179,7 +179,7 @@ class DacBench(Converter):
         self.temperature = celsius
         self.codes = [0, 0]
         self.session.command("remcirc")
-        self.session.source(self._deck("converter_start.sp", []))
+        self.session.source(self._deck(START_DECK, []))
         self.check_alive(self.reseed())
 
     def point(self, code, i=0.0, q=0.0):

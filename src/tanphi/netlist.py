@@ -40,13 +40,34 @@ def idle_device(line):
             and len({net.lower() for net in words[1:5]}) == 1)
 
 
+# ngspice draws mismatch in netlist order, so an idle device left out would hand every later device other
+# draws. An instance of the kit's 1.8 V NMOS takes four draws of ngspice's generator, as four agauss calls do
+# (a three-transistor deck at tt with seed 1 gave the third device the same threshold only with four), so its
+# stand-in makes four and holds one resistor across its own net, which costs next to nothing. The converter
+# session checks the reloaded circuit against the extracted one, so a wrong count stops the run.
+STAND_IN_MODELS = {"sky130_fd_pr__nfet_01v8"}
+IDLE_STAND_IN = [
+    "* Stands for an idle sky130_fd_pr__nfet_01v8: its four mismatch draws, and no transistor",
+    ".subckt tanphi_idle d g s b",
+    ".param d1 = {agauss(0, 1.0, 1)} d2 = {agauss(0, 1.0, 1)} d3 = {agauss(0, 1.0, 1)} d4 = {agauss(0, 1.0, 1)}",
+    "ridle d b {1e9 + 0 * (d1 + d2 + d3 + d4)}",
+    ".ends tanphi_idle",
+]
+
+
 def without_idle_devices(source, target):
-    """The netlist at source written to target without its idle devices (idle_device). Returns their count."""
+    """The netlist at source written to target with each idle device (idle_device) of the models that have a
+    stand-in replaced by tanphi_idle on the same nets. Returns their count."""
     if not source.is_file():
         raise MeasurementError(f"netlist {source} missing")
-    lines = logical_lines(source.read_text())
-    kept = [line for line in lines if not idle_device(line)]
-    dropped = len(lines) - len(kept)
+    written, replaced = [], 0
+    for line in logical_lines(source.read_text()):
+        words = line.split()
+        if idle_device(line) and words[5].lower() in STAND_IN_MODELS:
+            line = " ".join(words[:5] + ["tanphi_idle"])
+            replaced += 1
+        written.append(line)
     target.write_text("\n".join([f"* written by tanphi.netlist.without_idle_devices from {source}:",
-                                 f"* {dropped} MOSFETs with all four terminals on one net left out", *kept, ""]))
-    return dropped
+                                 f"* {replaced} idle MOSFETs with all four terminals on one net stand in as tanphi_idle",
+                                 *IDLE_STAND_IN, *written, ""]))
+    return replaced

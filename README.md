@@ -19,8 +19,9 @@ tanphi_ref  --> DACs
 
 The whole converter is built on transistors and closed over the corners and the mismatch set, and the mirror
 array with its loads is drawn in Magic, extracted and simulated back inside the converter. The logic beside it
-(`rtl/`: the encoder and the start-up calibration) runs in Icarus under cocotb around the phase model, inside
-every converter session through ngspice's d_cosim, and through the stock OpenROAD flow on sky130hd. The phase
+(`rtl/`: the encoder and the start-up calibration) runs under cocotb around the phase model (in Icarus for the
+logic bench, in Verilator for the trim bench's 252 calibrations), inside the nominal converter sessions in
+Icarus through ngspice's d_cosim, and through the stock OpenROAD flow on sky130hd. The phase
 model takes its parameters from transistor simulations of each corner (`doc/model.rst`).
 
 ## Results
@@ -96,10 +97,12 @@ is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that faile
 `signoff/pending`.
 
 It also needs ngspice 45 with its shared library (libngspice) and its Icarus co-simulation (`ivlng`), xschem,
-Magic, KLayout with its Python module, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under
+Magic, KLayout with its Python module, Icarus Verilog, Verilator, OpenROAD with the OpenROAD flow scripts under
 `$FLOW_HOME` and Yosys with its slang front end, the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3.10 or
-newer. `make` installs the Python packages (numpy, matplotlib, pytest, cocotb), and `.ci/run` installs make and
-Icarus Verilog with apt where they are missing.
+newer. `make` installs the Python packages (numpy, matplotlib, pytest, cocotb), and `.ci/run` installs make,
+Icarus Verilog and Verilator with apt where they are missing. The project must sit under a path with no
+capitals: ngspice lowers the case of the line that names the logic's compiled image, and a conv session stops
+with that reason rather than run without the logic.
 
 ## Commands
 
@@ -112,6 +115,7 @@ Icarus Verilog with apt where they are missing.
 | `make crossed` | Runs each block's shortest bench at the crossings of process, supply, temperature and R and C (`corners/crossed.toml`); the results are in `doc/crossed_corners.rst`. |
 | `make review-offset` | Plants a 20 mV offset on comparator 3 in a copy of the project and runs the converter bench there. |
 | `make figures` | Draws the datasheet's plots from the conv, model, logic and trim runs of the last `signoff run signoff/tanphi.toml`. |
+| `python3 -m tanphi.side_by_side` | Writes every row's figure from two sign-off runs side by side as a table (`doc/figures_side_by_side.rst`). |
 | `make flow` | Takes the logic (`rtl/`) through the stock OpenROAD flow on sky130hd into `build/flow`, then times it at the slow and fast views with a 5% derate. |
 | `make tone-scan` | Scans the calibration's count error against tone frequency with the model (`doc/tone_scan.rst`). |
 
@@ -124,7 +128,7 @@ Icarus Verilog with apt where they are missing.
 | `flow/` | The OpenROAD flow's configuration, constraints, script and timing run for the logic |
 | `spice/tanphi_core.spice` | The converter core above the leaves, with clock buffers and the wire loads outside the drawn array |
 | `layout/` | The Magic script of the drawn array and the script of its picture |
-| `benches/` | ngspice decks, loop benches, the bench circuit of the converter sessions, and the logic's cocotb and Icarus benches |
+| `benches/` | ngspice decks, loop benches, the bench circuit of the converter sessions, and the logic's cocotb benches |
 | `src/tanphi/` | Python: decoding, boundaries, ENOB, the trim rule, the phase model, the converter, comparator, DAC, model, trim, logic and flow benches |
 | `tests/` | Unit tests, with their inputs and the planted faults' patches in `tests/cases/` |
 | `signoff/` | Sign-off configurations, the locked limits and the open items |
