@@ -40,7 +40,7 @@ def test_flip_beyond_the_narrow_window_is_found_in_the_next():
         return search.bisect_flip(lambda x: (int(x > 1.37), x), centre - window, centre + window, steps, 4)
 
     flip = ripple.flip_near(find, 0.2, ripple.SWEEP_WINDOWS)
-    assert windows == [0.2, 3.0]
+    assert windows == [0.1, 0.2, 3.0]
     assert abs(flip - 1.37) <= 0.025
 
 
@@ -84,3 +84,11 @@ def test_every_held_sweep_edge_falls_inside_its_run():
         for rising in (True, False):
             assert ripple.edge(ripple.SWEEP_EDGE - before_ns * 1e-9, rising)[1][0] > 0
     assert max(ripple.HELD_BEFORE_NS) < min(ripple.CYCLE_BEFORE_NS)
+
+
+@pytest.mark.parametrize("windows", [ripple.SWEEP_WINDOWS])
+def test_a_narrow_window_bisects_on_the_grid_of_the_next(windows):
+    (narrow, steps), (wide, wide_steps) = windows[0], windows[1]
+    grid = 2 * wide / 2 ** wide_steps
+    assert 2 * narrow / 2 ** steps == pytest.approx(grid)
+    assert (wide - narrow) / grid == pytest.approx(round((wide - narrow) / grid))

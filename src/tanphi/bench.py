@@ -46,8 +46,11 @@ TONE_OPTIONS = "trtol=7"
 # circuit, which doubled the tone's CPU. The variable xtrtol keeps the tone's own value.
 TONE_XTRTOL = "set xtrtol=7"
 TONE_STEP = 2.5e-9
-# The tone's quiet stretches between clock edges need no finer step than 5 ns: half the time points were there.
-TONE_STEP_CAP = 5e-9
+# The tone's quiet stretches between clock edges need no finer step than 7.5 ns: with 2.5 ns half the time
+# points were there. From 5 to 7.5 ns the tt session's tone took 5.5% less CPU, its boundaries moved by
+# 0.0001 deg and its power by 0.05 uW. The static runs of two decisions keep 5 ns, so trip points stay put.
+TONE_STEP_CAP = 7.5e-9
+CYCLE_STEP_CAP = 5e-9
 
 # The deck of a session's first operating point, the one load that takes the extracted netlist unchanged
 START_DECK = "converter_start.sp"
@@ -289,7 +292,7 @@ class Converter:
 
         Unless the nodesets hold them at a rail, the SR latches start where the first operating point left them,
         some metastable (q and qb near 0.84 V at tt), which no decision in operation sees. With decisions > 1 the
-        run makes earlier decisions on the same input, a clock period apart; its quiet stretches take the tone's
+        run makes earlier decisions on the same input, a clock period apart; its quiet stretches take a 5 ns
         step cap. edge is the first rising clock edge, later where a run must hold a supply edge before it.
         """
         self.clock(edge)
@@ -297,7 +300,7 @@ class Converter:
         self.static_input(i, q)
         names = ["time", CLOCK] + [name for pair in PROJECTIONS for name in pair] + OUTPUTS
         stop = edge + STATIC_READ + (decisions - 1) * PERIOD
-        cap = TONE_STEP_CAP if decisions > 1 else STATIC_STEP_CAP if self.held else None
+        cap = CYCLE_STEP_CAP if decisions > 1 else STATIC_STEP_CAP if self.held else None
         cpu, values = self._transient(STATIC_STEP, stop, names, cap)
         kind = "static" if decisions == 1 else "cycle"
         self.cpu[kind] = self.cpu.get(kind, 0) + cpu

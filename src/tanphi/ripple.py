@@ -12,12 +12,13 @@ RIPPLE_V = 0.030  # peak to peak
 EDGE_S = 1e-9
 PAIRS = 4  # a session takes comparators k and k + 4, which sit at the same node level
 
-# Each window leaves the flip within 0.05 deg; a search that finds no flip in one window takes the next. The
-# supply has moved no flip by more than 0.4 deg, so the short runs start in +-0.75 deg, whose grid is part of
-# the +-3 deg window's.
-NEAR_WINDOWS = ((0.75, 5), (3.0, 7), (TRIP_WINDOW_DEG, TRIP_STEPS))
+# Each window leaves the flip within 0.05 deg; a search that finds no flip in one window takes the next, and a
+# narrow window lies on the grid of the one after it, so a flip inside it lands in the same bracket. The supply
+# has moved no flip by more than 0.4 deg, and 84 of the 96 short-run cases of the CI run of commit 663c04c by
+# under 0.19 deg, so the short runs start in +-0.19 deg. No swept shift of that run passed 0.1 deg.
+NEAR_WINDOWS = ((0.1875, 3), (0.75, 5), (3.0, 7), (TRIP_WINDOW_DEG, TRIP_STEPS))
 CLEAN_WINDOWS = ((0.4, 4), (3.0, 7), (TRIP_WINDOW_DEG, TRIP_STEPS))
-SWEEP_WINDOWS = ((0.2, 3), (3.0, 7), (TRIP_WINDOW_DEG, TRIP_STEPS))
+SWEEP_WINDOWS = ((0.1, 2), (0.2, 3), (3.0, 7), (TRIP_WINDOW_DEG, TRIP_STEPS))
 
 # SWEEP OF THE EDGE POSITION
 # The swept decision comes from a latch that holds a state, as in operation. One supply edge is centred this
