@@ -20,6 +20,9 @@ The array and its loads are drawn (``layout/tanphi_array.tcl``). Every figure be
 from benches that simulate the extracted array with the other blocks from their schematics; figures marked
 schematic come from block benches without the array. Figures marked model come from the phase model, whose
 parameters the model bench takes from the extracted array and the schematic blocks at each corner.
+The CI run of commit 54074ae, whose sign-off takes 58% of the CPU of commit 663c04c's (same figures as
+a9fe081's at every row's worst), moved some figures within the noise of their methods and a few mismatch
+sessions' trim codes between two codes at a tie; the run-time notes list every row of both runs side by side.
 
 Ports
 -----
@@ -385,9 +388,10 @@ OpenSTA run with the flow's parasitics, one view at a time, 5% derate):
      - 0
      -
 
-It has 853 cells, 100 of them registers, in 7480 um2 of cell area on a 130.7 um square die. In the converter
-sessions the encoder runs in Icarus through ngspice's d_cosim on the comparators' outputs, and its codes
-agree with the product decode in every sample of every session (``encoder_mismatches`` 0).
+It has 853 cells, 100 of them registers, in 7480 um2 of cell area on a 130.7 um square die. In the six
+nominal converter sessions (three corners, 150 and 400 mV) the encoder runs in Icarus through ngspice's d_cosim
+on the comparators' outputs, and its codes agree with the product decode in every sample
+(``encoder_mismatches`` 0). The mismatch sessions, judged on boundaries, power and agreement, run without it.
 
 Not characterised
 -----------------

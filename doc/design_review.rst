@@ -84,7 +84,10 @@ First review
        in the run-time notes. The budget, revised to 1.0 s a cycle (FC5), was met at tt in two CI runs
        (0.92 and 0.87 s) and missed in the next two (1.26 and 1.27 s, commits 81efa45 and d13d917). With the
        encoder co-simulated in the tone (W5) the tt session took 1.26 s and the others 1.06 to 1.61 s (CI run
-       of commit a9fe081), so the open item ``conv_cpu_budget`` stays.
+       of commit a9fe081). On a machine of the same kind that runs it about 1.7 times slower, ``.ci/run`` took
+       114.7 minutes and 807 CPU-minutes at commit 663c04c and 63.3 minutes and 467 CPU-minutes at commit
+       54074ae, the tt tone 2.105 and 1.935 s a cycle (run-time notes), so the open item ``conv_cpu_budget``
+       stays.
    * - DR9
      - The input network, gate lines and node poles turn the phase by about 15 deg, so codes compared with
        the raw input phase are a sector off.
@@ -257,17 +260,22 @@ Review of the revised plan
        and only in the nominal sessions, whose function rows judge codes; the mismatch sessions are judged
        on boundaries, power and agreement, which the logic does not touch.
        In the CI run of commit a9fe081 every one of the 24 conv sessions (three corners, 150 and 400 mV, six
-       samples a corner) ran with the encoder in: 0 code faults and 0 encoder mismatches in each.
+       samples a corner) ran with the encoder in: 0 code faults and 0 encoder mismatches in each. In the CI run
+       of commit 54074ae the six nominal sessions did, with the same counts, and the 18 mismatch sessions gave
+       0 code faults from d[7:0] alone (``logic_in_tone`` 0).
    * - RV5
      - The extracted array keeps every unit, a merged extraction would give a share one unit's mismatch, and
        the FC1 sample rows and a swept ripple bring CI near its limit.
      - Wrong mismatch, or CI near its limit
-     - The converter benches simulate Magic's own extraction, in which every drawn unit is its own device,
-       less the 72 ring dummies, whose four terminals all sit on VSS and which change no node equation.
+     - The converter benches simulate Magic's own extraction, in which every drawn unit is its own device;
+       the 72 ring dummies, whose four terminals all sit on VSS, stand in as subcircuits that keep their
+       mismatch draws and hold no transistor (W6).
        The FC1 rows come from about seven operating points and two short bisections a sample, and ripple is
        split into four sessions a corner.
      - The dac bench takes 21 to 45 CPU-seconds a run (CI runs of commits 9e79c53 and 44188e8). The run-time notes record CI's wall time and
-       ``cpu_s_per_cycle`` on the extracted array.
+       ``cpu_s_per_cycle`` on the extracted array. Every converter session compares its reloaded circuit,
+       with the dummies' stand-ins, against the extracted one and stops if a projection node moves by over
+       0.1 mV.
 
 Findings of this work
 ---------------------
@@ -322,3 +330,29 @@ Findings of this work
        time point.
      - conv at tt (``signoff sim``): 0.83 s a cycle without the logic, 1.56 s with it at trtol 1, 1.33 s with
        xtrtol. Open item ``conv_cpu_budget``.
+   * - W6
+     - The extracted array's 72 ring dummies, each with all four terminals on VSS, were evaluated at every
+       time point of every converter session, 10% of the converter's devices.
+     - CI time
+     - Each dummy stands in as a subcircuit with no transistor that makes the same four mismatch draws as the
+       kit's NMOS, so every other device keeps its draw. A first cut that dropped the dummies re-drew every
+       mismatch sample (failure notes).
+     - Unit tests ``test_only_mosfets_on_one_net_are_idle`` and ``test_idle_devices_stand_in_with_their_draw``.
+       Every session takes its first operating point on the extracted netlist unchanged and stops if the
+       reloaded circuit moves a projection node by over 0.1 mV. conv tone at tt with samples 1 and 2
+       (``signoff sim`` on an experiment bench): the same projections to the last digit with and without
+       the stand-ins, and 12 to 15% less CPU.
+   * - W7
+     - ngspice lowers the case of the netlist line that names the logic's compiled image, so a project under
+       a path with capitals ran the tone without the logic and counted 208 code faults at tt.
+     - A misleading failure of the function rows
+     - The conv session stops with that reason before it loads the logic.
+     - Unit test ``test_a_path_with_capitals_stops_before_the_logic_is_built``.
+   * - W8
+     - The planted transconductor fault was caught by the model bench's ENOB, which reran the whole model bench
+       at every corner (24 CPU-minutes in the faults' phase).
+     - CI time
+     - The gm bench prints the transconductor's input offset and row ``gm_offset`` holds it to 1 mV; the same
+       fault now fails that row on the transconductor alone.
+     - Row ``gm_offset`` (every corner) and the planted fault ``gm_folding_resistor_strip_missing``: 65.6,
+       57.2 and 76.9 mV at tt, ss_cold and ff_hot (``signoff sim`` on the patched copy).

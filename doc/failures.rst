@@ -307,3 +307,11 @@ Sign-off run time
   so the reload check compares the two and stops at a changed draw (it did, at 7.6 mV, before the draws were
   counted right). Mismatch samples 1 and 2 at tt then gave the same projections to the last digit as with the
   extracted netlist.
+- **Held-latch trip points checked on the nominal part alone.** The trip search on one decision from latches
+  held high was checked against the runs of two decisions at the nominal part of each corner, where the trip
+  points agreed within 12 uV. Side by side with the CI run of commit 663c04c, the trip points of 17 of the 18
+  mismatch sessions moved by one or two steps of the bisection (0.17 to 0.37 mV), and in three of the 18
+  sessions the last window then kept the other of two codes whose residuals lay within 0.2 mV of a tie, which
+  moved those sessions' boundaries by up to 0.7 deg. Fix: none in the product; the two-decision bisection
+  would cost about 70 CPU-minutes more a CI run. The moves stand in the run-time notes, and the bench's comment
+  says what was checked.

@@ -1,10 +1,149 @@
 Run times
 =========
 
-All times were measured on the project's build machine: 8 cores of an Intel Xeon at 2.0 GHz, ngspice 45 as a
+All times were measured on machines of one kind: 8 cores of an Intel Xeon at 2.0 GHz, ngspice 45 as a
 shared library, one thread a run. CPU times come from the benches themselves (``time.process_time`` in the
-Python benches). A run that shares the machine with seven others takes 20 to 30% more CPU than the same run
-alone.
+Python benches) unless a section says otherwise. A run that shares the machine with seven others takes 20 to
+30% more CPU than the same run alone. The first section compares two heads on one machine, which ran the tt
+session about 1.7 times slower than the machine of the later sections (runs up to commit a9fe081); times are
+compared within a section, not across.
+
+Sign-off on the slower machine
+------------------------------
+
+The head 663c04c, whose CI took 62 minutes on the machine that built it, took 133.5 minutes of ``.ci/run`` on
+another machine of the same kind. Here both it and commit 54074ae ran as CI runs them, in a fresh clone with an
+empty HOME, on the same machine (8 cores of an Intel Xeon at 2.0 GHz under KVM). ``/usr/bin/time`` gives the CPU of the whole ``.ci/run``. The CPU of a bench is the sum
+over the processes that ran in its run folders (ngspice runs inside the Python benches), read from ``/proc``
+once a second. That poll missed the baseline's ngspice decks (startup, array, headroom and rotation); their
+figures are the spans from each run's command file to its log, which in the run of 54074ae match the polled CPU
+of the same decks within 2%.
+
+.. list-table:: CPU-minutes summed over each bench's runs, same machine
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - 663c04c
+     - 54074ae
+     - What changed
+   * - conv, of which the tones
+     - 24
+     - 371.3, 228.4
+     - 263.2, 195.0
+     - Trim search and trip bisection on runs of one decision from latches held high, with the settled
+       projection read after an earlier decision; trip windows of +-3 deg widening to +-12 deg on one grid;
+       the logic only in the six nominal sessions; ring dummies as stand-ins; tone step cap 7.5 ns
+   * - ripple
+     - 12
+     - 203.2
+     - 83.6
+     - Short runs from the first operating point; the swept edge at 7 positions, 5 of them on runs of one
+       decision from latches held high; narrow first windows on the grid of the next; ring dummies
+   * - dac
+     - 99
+     - 108.6
+     - 65.3
+     - Trip bisection in +-6 mV widening to +-12 mV on one grid; the drift only at the nominal part; ring
+       dummies
+   * - model
+     - 3
+     - 26.6
+     - 9.8
+     - Trip windows widening from +-2.8 to +-45 deg on one grid, one decision from latches held high
+   * - trim
+     - 3
+     - 19.6
+     - 8.4
+     - The 252 calibrations in Verilator in place of Icarus
+   * - startup
+     - 3
+     - 14.0 (spans)
+     - 2.3
+     - The 1 ms ramp takes a 100 ns first step
+   * - flow, comp, array (spans), headroom (spans), logic, bias, ref_loop
+     - 15
+     - 21.1
+     - 20.5
+     - None
+   * - gm
+     - 3
+     - not run (no row)
+     - 0.8
+     - New row ``gm_offset``
+   * - Faults: transconductor
+     - 3
+     - 23.8 (model bench)
+     - 1.0 (gm bench)
+     - Caught by ``gm_offset`` on the gm bench
+   * - Faults: reference OTA, calibration
+     - 4
+     - 13.8 (spans for the start-up runs)
+     - 6.0 (polled)
+     - The start-up bench's first step
+   * - Array configuration, extraction, DRC, LVS, set-up, unit tests
+     -
+     - 5.1
+     - 6.1
+     -
+   * - ``.ci/run`` whole (``/usr/bin/time``)
+     -
+     - 807.1
+     - 466.9 (57.8%)
+     -
+   * - ``.ci/run`` wall time
+     -
+     - 114.7 min
+     - 63.3 min
+     -
+
+The conv session at tt and 150 mV took 2.105 s of CPU a tone cycle and 990 s in all at 663c04c, and
+1.935 s and 711 s at 54074ae; over the 24 sessions the tone took 1.84 to 2.48 s a cycle at 663c04c and
+1.47 to 2.26 s at 54074ae.
+
+The sum over ``.ci/run`` is 57.8% of the baseline's on this machine: within the budget of 60% and short of
+the aim of 50%. What remains is mostly the tone: the 24 tones of 272 cycles take
+195.0 CPU-minutes, 42% of the whole, and no cycle, sample, corner or amplitude may be dropped. Of the
+cuts tried and not kept (failure notes, section "Sign-off run time"): a truncation tolerance of 3 for the static
+runs moved the DAC bench's flips at 85 C; a step cap on the runs from metastable latches moved the ripple's
+flips; nodesets, KLU or spice3 gmin stepping for the first operating point left the SR latches in another
+state; and dropping the ring dummies outright re-drew every mismatch sample. The encoder's co-simulation, which
+had cost about 60% of the tone's CPU a time point when its tolerance was fixed, left the mismatch sessions'
+tones at 1.78 to 2.49 s a cycle without it (CI run of commit 05898dd, before the 7.5 ns cap) against 1.84 to
+2.44 s with it at 663c04c, so with eight sessions at once it cost far less than the 60% a time point that it
+took alone.
+
+Figures side by side
+--------------------
+
+Every row's worst figure from the two CI runs above, and the largest move of any one figure of the row (one
+corner, amplitude or sample) between them. Rows of ``signoff/tanphi.toml`` are prefixed ``tanphi:``, those of
+the drawn array's configuration ``tanphi_array:``.
+
+.. include:: figures_side_by_side.rst
+
+Moves, each from the searches of commit e45b63d unless it says otherwise:
+
+- Nominal sessions: trip points within 12 uV at every corner; the worst boundary error at 150 mV from 0.7101
+  to 0.7131 deg (ss_cold); power by 0.02 uW and boundaries by under 0.0002 deg from the tone's 7.5 ns step
+  cap (conv at tt, ``signoff sim``); the model's agreement by 0.002 deg. Every code fault count stays 0.
+- Mismatch sessions: in 17 of the 18 the trip points moved by one or two steps of the bisection (0.17 to
+  0.37 mV), because the search from latches held high was checked on the nominal part alone (failure notes).
+  In three of them (ff_hot sample 1, tt samples 2 and 4) the last window then kept the other of two codes whose
+  residuals lay within 0.2 mV of a tie, and that session's worst boundary error moved by up to 0.71 deg
+  (ff_hot sample 1, from 1.778 to 2.486 deg). The calibration counts occupancy with about 1 mV of count error,
+  so it may keep either code of such a tie. The row's worst went from 3.052 deg (ss_cold, sample 3) to 3.030
+  deg (ff_hot, sample 3); the model's agreement in the mismatch sessions moved by up to 0.073 deg.
+- ``ripple_shift`` at tt (pair 0) from 0.075 to 0.025 deg, one step of its 0.05 deg grid: the swept edge is
+  now read from latches held high against a clean flip of the same kind. The row's worst, 0.398 deg at
+  ff_hot, is unchanged. The narrower first windows of this commit left all 12 ripple summaries the same to
+  the digit as in the CI run of commit 2d33cd6, with 91 and 26 runs in place of 127 and 34 at tt.
+- ``enob`` and ``enob_stretch`` by under 0.001 bit (the model bench's trip points from latches held high).
+- The four ``trim_reach`` rows by under 0.04 mV, inside one 0.047 mV step of the DAC bench's bisection.
+- ``bias_started`` and ``ref_started`` by under 1e-8 %, from the start-up bench's 100 ns first step.
+
+Every other row's figure is the same in both runs.
+
 
 Converter session
 -----------------

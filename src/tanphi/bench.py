@@ -133,9 +133,12 @@ class Converter:
     # some latches metastable (q and qb at 0.84 V) and the others at a rail (three and five of eight at tt).
     #
     # The trim search and the trip points read one decision from latches held high. From the metastable state
-    # a decision read about 0.7 mV low at tt. Held high, the flips equal those of a decision that follows an
-    # earlier one on the same input, because that earlier decision, made from the metastable state, leaves
-    # the latch high near every flip.
+    # a decision read about 0.7 mV low at tt. In the nominal sessions the flips held high equal those of a
+    # decision that follows an earlier one on the same input (trip points within 12 uV at every corner), as
+    # that earlier decision, made from the metastable state, leaves the latch high near every flip. In the
+    # mismatch sessions they moved by one or two steps of the bisection (0.17 to 0.37 mV in 17 of 18, CI runs
+    # of 663c04c and 54074ae), which points to decisions that depend on the latch's earlier state once the comparator
+    # carries mismatch; that dependence was not measured apart. The tone meets the latch in both states.
     extra_saves = ()
     latches = "high"
 

@@ -27,7 +27,7 @@ model takes its parameters from transistor simulations of each corner (`doc/mode
 ## Results
 
 Figures from the `signoff run` of each configuration that `.ci/run` made in a fresh clone of commit
-a9fe081 (67.5 minutes on 8 cores). The converter benches (conv, ripple, dac, comp, array, headroom, model,
+54074ae (63.3 minutes on 8 cores; `doc/performance.rst` sets them beside those of commit 663c04c). The converter benches (conv, ripple, dac, comp, array, headroom, model,
 trim) simulate the extracted array with the other blocks from their schematics; the block benches (bias,
 startup, ref_loop) are schematic alone. Limits are the specification's.
 
@@ -35,16 +35,16 @@ startup, ref_loop) are schematic alone. Limits are the specification's.
 |---|---|---|---|---|
 | function_typical: code faults at typical, 150 and 400 mV | 0 | 0 | tt | extracted array, encoder in Icarus |
 | function_corners: code faults at every corner, 150 and 400 mV | 0 | 0 | every corner | extracted array, encoder in Icarus |
-| boundary_error: worst boundary error at 150 mV | 10 deg | 0.710 deg | ss_cold | extracted array |
-| boundary_error_mismatch: the same over 6 fixed-seed samples a corner | 10 deg | 3.052 deg | ss_cold, sample 3 | extracted array |
-| boundary_error_stretch (gates nothing) | 6 deg | 3.052 deg | ss_cold, sample 3 | extracted array |
+| boundary_error: worst boundary error at 150 mV | 10 deg | 0.713 deg | ss_cold | extracted array |
+| boundary_error_mismatch: the same over 6 fixed-seed samples a corner | 10 deg | 3.030 deg | ff_hot, sample 3 | extracted array |
+| boundary_error_stretch (gates nothing) | 6 deg | 3.030 deg | ff_hot, sample 3 | extracted array |
 | ripple_shift: boundary shift under a 30 mV, 1 ns-edge supply ripple (comparators 0 and 4) | 3 deg | 0.398 deg | ff_hot | extracted array |
 | residual_offset: I and Q offset after trim of +-20 mV, 252 cases | 2 mV | 1.70 mV | ff_hot | model with the logic, DAC table extracted |
 | calibration_time on a 150 mV tone | 3 ms | 1.804 ms | tt | logic bench |
-| enob: phase ENOB, 150 to 400 mV | 3.5 bit | 3.995 bit | ff_hot, 150 mV | model |
+| enob: phase ENOB, 150 to 400 mV | 3.5 bit | 3.996 bit | ff_hot, 150 mV | model |
 | enob_stretch (gates nothing) | 3.8 bit at tt | 3.996 bit | tt | model |
 | power at typical | 0.9 mW | 0.614 mW | tt | extracted array |
-| model_agreement: model against transistors on the worst boundary error | 1.5 deg | 0.021 deg | ss_cold | model and extracted array |
+| model_agreement: model against transistors on the worst boundary error | 1.5 deg | 0.022 deg | tt | model and extracted array |
 | array_angle: projection angle error, DC | 1 deg | 0.120 deg | every corner | extracted array |
 | array_angle_drawn: projection angle error at 1 MHz, array alone (`signoff/tanphi_array.toml`) | 1 deg | 0.133 deg | ff_hot | extracted |
 | bias_startup: settling after the end of a 1 us or 1 ms ramp | 10 us | 1.78 us | tt | schematic |
@@ -56,8 +56,8 @@ startup, ref_loop) are schematic alone. Limits are the specification's.
 | flow_hold_slack, 5% derate | 0 ns | 0.190 ns | fast view | OpenROAD flow, own STA |
 
 Both configurations end in `SIGNOFF PASS`: every row of `signoff/tanphi.toml` is met and its three planted
-faults (a swapped OTA in the trim reference, a missing strip of a transconductor's degeneration, a reversed Q
-decision in the calibration) are caught, and the drawn array has zero DRC errors in the kit's KLayout deck
+faults (a swapped OTA in the trim reference, a missing strip of a transconductor's folding resistor, caught by
+gm_offset, a reversed Q decision in the calibration) are caught, and the drawn array has zero DRC errors in the kit's KLayout deck
 and in Magic's full rules, an LVS match, and its planted layout fault caught.
 
 The project's own rows, from the same run:
@@ -65,17 +65,18 @@ The project's own rows, from the same run:
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
 | ripple_shift_pairs: the same shift for comparators 1 to 3 and 5 to 7 | 3 deg | 0.352 deg | tt, pair 3 | extracted array |
-| model_agreement_mismatch: the model's agreement in every mismatch session | 1.5 deg | 0.171 deg | ss_cold, sample 6 | model and extracted array |
+| model_agreement_mismatch: the model's agreement in every mismatch session | 1.5 deg | 0.172 deg | ss_cold, sample 6 | model and extracted array |
 | residual_drift (stretch): calibrated codes judged at the opposite temperature | 2 mV | 1.69 mV | ff_hot | model with the logic, DAC table extracted |
 | trim_step: DAC step, input-referred | 2.0 to 2.4 mV | 2.211 to 2.215 mV | every corner | extracted array |
 | trim_step_temperature: the same at -20 and 85 C | 2.0 to 2.4 mV | 2.210 to 2.215 mV | every corner | extracted array |
 | trim_step_spread_i, _q: sigma over mean, 30 samples | 1 % | 0.88 % | ss_cold, I | extracted array |
 | trim_step_max_i, _q: largest code step, mean plus 3 sigma | 2.8 mV | 2.371 mV | ss_cold, I | extracted array |
-| trim_reach_i_pos, _neg, _q_pos, _neg: reach less 20 mV less own offset, mean less 3 sigma | 0 mV | 6.28 mV | ff_hot, Q | extracted array |
+| trim_reach_i_pos, _neg, _q_pos, _neg: reach less 20 mV less own offset, mean less 3 sigma | 0 mV | 6.26 mV | ff_hot, Q | extracted array |
 | trim_step_drift (stretch): step change from -20 to 85 C | 0.7 % | 0.080 % | ss_cold | extracted array |
 | comparator_holds: q or qb moving during reset, every comparator at its node's level | 0 | 0 | every corner | extracted array |
 | comparator_decides: 1 mV and 500 mV decisions read wrong | 0 | 0 | every corner | extracted array |
 | headroom: least device margin at 400 mV | 0 mV | 132.9 mV | ss_cold | extracted array |
+| gm_offset: transconductor input offset, I and Q | 1 mV | under 1e-8 mV | every corner | schematic |
 | bias_started: current after each ramp against the conducting point | 10 % | 0.0001 % | ss_cold | schematic |
 | bias_reference: conducting reference current | 2.5 uA | 3.83 uA | ss_cold | schematic |
 | bias_line: output current against supply | 5 %/V | 0.92 %/V | ss_cold | schematic |
