@@ -114,8 +114,16 @@ integer weights' angle error of 0.12 deg on top.
 Use in a converter session
 --------------------------
 
-``characterise.session_parameters(converter, trips)`` fills the model from a plain converter session at its
-present trim codes: five operating points give the gains, weights and offsets, and the session's own trip
-points are used. With the codes given, the DAC steps cancel out of every node level, so the model's typical
-steps stand in for the step table. ``model.boundary_error(parameters, 0.15, codes)`` then gives the model's
-worst boundary error for that session.
+Each conv session at 150 mV builds the model a second time, apart from its own trim, and compares it with its
+transistors. Twelve operating points of the session's circuit give the model its DAC table (code 0, each bit
+alone, and +10 mV on I and Q), its own offsets at the sign comparators, the codes that those offsets pick
+(``characterise.nearest_code``, as in the model bench), and at those codes the gains, weights and offsets. The
+session's circuit is then set back to the codes of its own trim search for the tone. Only the trip points are
+shared, because the specification adds them to the transistor boundaries too, and a second trip search would
+cost about 2 CPU-minutes a session.
+
+``agree_deg`` is the model's worst boundary error at its own codes less the transistors' worst, in magnitude,
+and ``agree_each_deg`` the largest difference boundary by boundary. The rows ``model_agreement`` (nominal,
+every corner) and ``model_agreement_mismatch`` (six samples at each corner) judge ``agree_deg``. The session
+also prints the model's codes and own offsets beside the trim search's codes. Where the two pick different
+codes, the model's boundaries carry the other code's offset, which is what the model bench's ENOB would see.

@@ -195,12 +195,6 @@ def respond(converter):
     return split({case: operating_point(converter, *inputs) for case, inputs in CASES.items()})
 
 
-def session_parameters(converter, trips, steps_i=None, steps_q=None):
-    """Model parameters from a plain Converter session at its present trim codes and with its own trip points
-    (V at the node, as Converter.trip_points gives them)."""
-    return parameters(respond(converter), converter.codes, trips, steps_i, steps_q)
-
-
 def supply_levels(converter, step=SUPPLY_STEP):
     """Node levels with no input at VDD - step and VDD + step; the supply is set back afterwards."""
     found = []

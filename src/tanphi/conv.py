@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, model, phase
+from . import characterise, dac, model, phase
 from .bench import BOUNDARY_AMPLITUDE, RECORD_CYCLES, SETTLE_CYCLES, Converter, command, environment
 from .logic import SOURCES
 from .ngspice import SimulationError
@@ -56,6 +56,53 @@ def compile_logic(folder, root):
     return image
 
 
+# ---- INDEPENDENT MODEL ----------------------------------------------------------------------------------
+
+def own_offsets(gains, steps_mv, estimate, trips):
+    """Input-referred own offsets at the sign comparators with the DAC at its neutral point (V): the input that
+    the projection shows at code 0, less half of full scale's worth of DAC, less the comparator's trip point."""
+    trip = {"i": trips[dac.PROJECTION["i"]], "q": trips[dac.PROJECTION["q"]]}
+    return {path: 1e-3 * (estimate[path] + dac.reach(steps_mv[path])) - trip[path] / gains[path] for path in dac.PATHS}
+
+
+def model_codes(own, steps):
+    """The codes that the model picks from its own DAC table (V) and offsets, as the model bench does."""
+    return tuple(characterise.nearest_code(own[path], steps[path]) for path in dac.PATHS)
+
+
+def agreement(parameters, codes, amplitude, transistor_error):
+    """(agree, model error): the model's worst boundary error at its own codes against the transistors' (deg)."""
+    model_error, _ = model.boundary_error(parameters, amplitude, codes=codes)
+    return abs(model_error - transistor_error), model_error
+
+
+def dac_point(converter, code, i=0.0, q=0.0):
+    converter.set_codes(code, code)
+    _, nodes = characterise.operating_point(converter, i, q)
+    return dac.Point(nodes[dac.PROJECTION["i"]], nodes[dac.PROJECTION["q"]])
+
+
+def independent_model(converter, trips):
+    """The model's parameters as the model bench takes them, from this session's circuit: the DAC table and the
+    own offsets from operating points, the codes the model picks from them, and the gains, weights and offsets
+    at those codes. The trip points are the session's own. The session's codes are set back afterwards.
+
+    Returns (parameters, codes, own offsets in V).
+    """
+    kept = list(converter.codes)
+    base = dac_point(converter, 0)
+    bits = [dac_point(converter, 1 << bit) for bit in range(dac.BITS)]
+    moved = dac_point(converter, 0, dac.GAIN_STEP, dac.GAIN_STEP)
+    gains, steps_mv, estimate = dac.table_of(base, bits, moved)
+    own = own_offsets(gains, steps_mv, estimate, trips)
+    steps = {path: 1e-3 * steps_mv[path] for path in dac.PATHS}
+    codes = model_codes(own, steps)
+    converter.set_codes(*codes)
+    found = characterise.parameters(characterise.respond(converter), codes, trips, steps["i"], steps["q"])
+    converter.set_codes(*kept)
+    return found, codes, own
+
+
 def main():
     started = time.process_time()
     folder = Path(environment("SIGNOFF_DIR"))
@@ -76,14 +123,13 @@ def main():
     converter.keep_nearer(trim, trips)
     progress(f"trim codes kept: I {trim.codes[0]} Q {trim.codes[1]}")
     if with_boundaries:
-        # The model fed with this session's own gains, weights, offsets and trip points
-        parameters = characterise.session_parameters(converter, trips)
+        # The model built apart from the session's trim: its own DAC table, offsets and codes
+        parameters, model_trim, own = independent_model(converter, trips)
         model.write_parameters(folder / "parameters.json", parameters)
-        model_error, _ = model.boundary_error(parameters, amplitude, codes=tuple(trim.codes))
         a, b = parameters.coefficients()
         _, model_residuals = phase.remove_rotation(model.boundaries(
-            a, b, model.node_offsets(parameters, trim.codes), parameters.trips, amplitude))
-        progress(f"model boundary error {model_error:.3f} deg")
+            a, b, model.node_offsets(parameters, model_trim), parameters.trips, amplitude))
+        progress(f"model picks codes I {model_trim[0]} Q {model_trim[1]}")
     # Only the nominal sessions carry the logic, because the function rows judge their codes. A mismatch
     # session is judged on boundaries, power and agreement, which come from the projections and the word alone.
     with_logic = not os.environ.get("SIGNOFF_SEED")
@@ -123,11 +169,16 @@ def main():
         print(f"encoder_mismatches = {phase.encoder_mismatches(samples.words, codes)}")
     print(f"logic_in_tone = {int(with_logic)}")
     if with_boundaries:
+        agree, model_error = agreement(parameters, model_trim, amplitude, abs(worst_error))
         print(f"boundary_err_deg = {abs(worst_error):.4f}")
         print(f"worst_boundary = {worst_index}")
         print(f"model_boundary_err_deg = {model_error:.4f}")
-        print(f"agree_deg = {abs(model_error - abs(worst_error)):.4f}")
+        print(f"agree_deg = {agree:.4f}")
         print(f"agree_each_deg = {np.max(np.abs(model_residuals - residuals)):.4f}")
+        print(f"model_trim_i_code = {model_trim[0]}")
+        print(f"model_trim_q_code = {model_trim[1]}")
+        print(f"model_own_offset_i_mv = {own['i'] * 1e3:.4f}")
+        print(f"model_own_offset_q_mv = {own['q'] * 1e3:.4f}")
     print(f"power_mw = {power_mw:.5f}")
     print(f"rotation_deg = {rotation:.3f}")
     print(f"phase_enob_bits = {enob:.4f}")

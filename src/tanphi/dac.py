@@ -113,6 +113,23 @@ def read_steps(path):
     return {name: _checked(table[name]) for name in PATHS}
 
 
+def table_of(base, bits, moved, step=GAIN_STEP):
+    """(gains, steps, estimate) from the Points at code 0, at each bit alone and at code 0 with step on I and Q.
+
+    Steps are input-referred in mV, signed; estimate is the input in mV that the projection shows at code 0.
+    """
+    gains = {path: (moved.of(path) - base.of(path)) / step for path in PATHS}
+    for path, gain in gains.items():
+        if not abs(gain) > 0.1:
+            raise MeasurementError(f"gain from {path} to P{PROJECTION[path]} is {gain:.4g}")
+    if len(bits) != BITS:
+        raise MeasurementError(f"{len(bits)} bit points for {BITS} bits")
+    steps = {path: np.array([1e3 * (bit.of(path) - base.of(path)) / gains[path] for bit in bits])
+             for path in PATHS}
+    estimate = {path: 1e3 * base.of(path) / gains[path] for path in PATHS}
+    return gains, steps, estimate
+
+
 # ---- TRIP SEARCH ----------------------------------------------------------------------------------------
 
 def bisect_pair(decide, lows, highs, steps, names):
@@ -209,14 +226,7 @@ class DacBench(Converter):
         base = self.point(0)
         bits = [self.point(1 << k) for k in range(BITS)]
         moved = self.point(0, GAIN_STEP, GAIN_STEP)
-        gains = {path: (moved.of(path) - base.of(path)) / GAIN_STEP for path in PATHS}
-        for path, gain in gains.items():
-            if not abs(gain) > 0.1:
-                raise MeasurementError(f"gain from {path} to P{PROJECTION[path]} is {gain:.4g}")
-        steps = {path: np.array([1e3 * (bit.of(path) - base.of(path)) / gains[path] for bit in bits])
-                 for path in PATHS}
-        estimate = {path: 1e3 * base.of(path) / gains[path] for path in PATHS}
-        return gains, steps, estimate
+        return table_of(base, bits, moved)
 
     def trips(self, steps, estimate):
         """The input of I at which comparator 4 flips and of Q at which comparator 0 flips, at TRIP_CODE."""
