@@ -8,7 +8,8 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup netlist layout layout-figure flow check demo review-offset figures crossed tone-scan clean
+.PHONY: all setup netlist layout layout-figure flow check demo review-offset review-headroom figures crossed \
+	crossed-mismatch tone-scan clean
 
 all: netlist
 
@@ -85,6 +86,15 @@ review-offset: netlist layout
 	  | tee ../offset.log
 	cat build/review/offset/build/signoff/tanphi.sim.conv/spec/conv/tt_amp_0.15/summary.txt
 
+# P2 and P6 pulled about 200 mV under their level in a copy, at ss, 1.62 V, 85 C: the headroom row must miss.
+review-headroom: netlist
+	rm -rf build/review/headroom && mkdir -p build/review/headroom/build
+	rsync -a --exclude build --exclude .git ./ build/review/headroom/
+	cp -r build/xschem build/review/headroom/build/
+	patch -d build/review/headroom -p1 < tests/cases/headroom_low_node.patch
+	cd build/review/headroom && signoff sim corners/crossed.toml headroom --corner ss_hot | tee ../headroom.log
+	grep -q '^row headroom, missed' build/review/headroom.log
+
 # DATASHEET FIGURES
 # Drawn from the conv sessions of the last `signoff run signoff/tanphi.toml` (RUN may name another run's
 # folder), and committed under doc/.
@@ -113,6 +123,14 @@ crossed: netlist
 	signoff run corners/crossed.toml -j 4 > build/crossed.log 2>&1; status=$$?; cat build/crossed.log; \
 	signoff sim corners/crossed.toml gm -j 2 --out build/signoff/crossed.gm > build/crossed_gm.log 2>&1 \
 	  || status=1; cat build/crossed_gm.log; exit $$status
+
+# MISMATCH AT 1.62 V AND 85 C
+# The six samples of the conv bench at 150 mV and of the dac bench at ss_hot, outside CI. The conv samples take
+# about 15 CPU-minutes each and the dac samples about 1.
+crossed-mismatch: netlist layout
+	@mkdir -p build
+	signoff run corners/crossed_mismatch.toml -j 3 > build/crossed_mismatch.log 2>&1; status=$$?; \
+	cat build/crossed_mismatch.log; exit $$status
 
 # CALIBRATION TONE
 # The calibration's count error against tone frequency, from the model, outside CI (about 40 s). The table,
