@@ -126,7 +126,7 @@ crossed: netlist
 
 # MISMATCH AT 1.62 V AND 85 C
 # The six samples of the conv bench at 150 mV and of the dac bench at ss_hot, outside CI. The conv samples take
-# about 15 CPU-minutes each and the dac samples about 1.
+# about 15 CPU-minutes each and the dac samples under one.
 crossed-mismatch: netlist layout
 	@mkdir -p build
 	signoff run corners/crossed_mismatch.toml -j 3 > build/crossed_mismatch.log 2>&1; status=$$?; \

@@ -4,10 +4,10 @@ Headroom of the signal path at the largest input
 * both as magnitudes for a pfet), the lowest projection node less the 0.2 V an array unit needs, and the
 * comparator pair's own margins at the lowest node common mode.
 *
-* The comparator pair has headroom when, halfway through integration (both drains fallen to VDD/2), each input
-* device has vgs above vth and vds above vdsat, and the clocked tail has vgs above vth. The tail runs in
-* triode as a switch, so its vds counts only through the pair's vgs. The margins fall with the common mode, so
-* the lowest node sets them.
+* The comparator pair has headroom when, halfway through integration (the mean of its drains fallen to VDD/2),
+* each input device has vgs above vth and vds above vdsat, and the clocked tail has vgs above vth. The tail
+* runs in triode as a switch, so its vds counts only through the pair's vgs. The overdrive falls with the
+* common mode, so the lowest node sets it.
 
 .include ../spice/tanphi_core.spice
 .include converter.sp

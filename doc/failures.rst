@@ -137,9 +137,26 @@ Corners
 - **Comparator common mode at 1.62 V and 85 C.** The node drop follows the beta multiplier's current and so
   the thermal voltage. At 85 C the 18-unit nodes drop 0.90 to 0.93 V, and at 1.62 V they sit at 0.70 to
   0.72 V against the 0.9 V of the headroom table, so the headroom row misses at ss_hot and ff_low_hot by
-  183 and 196 mV. The sign-off corners never join the low supply with the hot end. Not fixed: the trim DAC's
-  NMOS sinks later took about 2 uA off each gate line and brought the miss to 80 and 90 mV, and the rest
-  stands in the open items (the crossed-corner notes have the figures).
+  183 and 196 mV. The sign-off corners never join the low supply with the hot end. The trim DAC's NMOS sinks
+  later took about 2 uA off each gate line and brought the miss to 80 and 90 mV. Fix: the 0.9 V was a stand-in
+  for the pair running above its threshold, set at -20 C, and the nfet threshold falls with temperature. The
+  headroom bench now measures the pair's own margins in a comparator that integrates at the lowest node common
+  mode, and the pair keeps 43 mV of overdrive at ss_hot (the crossed-corner notes have the figures and the
+  rule). The circuit is unchanged.
+- **Comparator margins from a balanced operating point.** A first try read the pair's margins from ``.op`` of a
+  comparator with its clock held high and both inputs at one level. That point is the latch's balanced state
+  with the drains near 0.11 V, where the pair is in triode (vds 135 mV under vdsat at ss_hot), not
+  integration. Fix: a 4 ns transient of the comparator from its own clock edge, read halfway through
+  integration.
+- **Transient without the static input.** The headroom bench's 90 deg phase became a transient so that the
+  probe comparator can integrate. ngspice takes the SIN offset of a source in a transient and its DC value
+  only for the operating point, so the input fell from 400 mV to zero after the first point and the
+  transconductor margins of that phase read 307 mV in place of 168 mV. Fix: the phase sets the SIN offsets as
+  well, and both phases print the same transconductor margins again.
+- **No half-drain point at a low common mode.** With the probe read where its drains fall to VDD/2, a copy
+  with P2 and P6 pulled 114 mV lower never got there within the 3 ns transient, and the run gave no value.
+  Fix: a 4 ns transient, and the margins are read at 3.9 ns where the drains have not fallen by then, so a
+  slow pair prints a margin and not a missing measure.
 
 
 Trim path
