@@ -158,3 +158,121 @@ def test_noise_fails_on_a_truncated_or_garbled_sweep():
     output[10] = math.nan
     with pytest.raises(MeasurementError):
         characterise.referred_noise(frequency, output, referred, contributions)
+
+
+# ---- COMPARATORS ALONE ----------------------------------------------------------------------------------
+
+T_INT = 0.7e-9
+
+
+def pair_sweep(density=4e-9, gain=2e-3, stop=1e11):
+    """Output current density of a pair whose input-referred density is white."""
+    frequency = np.logspace(math.log10(500.0), math.log10(stop), 85)
+    return frequency, np.full_like(frequency, density * gain), gain
+
+
+def test_white_pair_noise_fills_the_integrator_bandwidth():
+    frequency, output, gain = pair_sweep()
+    found = characterise.integrator_noise(frequency, output, gain, T_INT)
+    assert found == pytest.approx(4e-9 * math.sqrt(1 / (2 * T_INT)), rel=0.01)
+
+
+def test_pair_noise_follows_the_integration_time_and_the_gain():
+    frequency, output, gain = pair_sweep()
+    short = characterise.integrator_noise(frequency, output, gain, T_INT)
+    assert characterise.integrator_noise(frequency, output, gain, 2 * T_INT) == pytest.approx(short / math.sqrt(2),
+                                                                                           rel=0.01)
+    assert characterise.integrator_noise(frequency, output, gain / 2, T_INT) == pytest.approx(2 * short, rel=1e-6)
+
+
+def test_slow_pair_noise_counts_only_above_the_band_start():
+    frequency, output, gain = pair_sweep()
+    flicker = output * np.sqrt(1 + 1e6 / frequency)  # corner at 1 MHz
+    found = characterise.integrator_noise(frequency, flicker, gain, T_INT) ** 2
+    white = characterise.integrator_noise(frequency, output, gain, T_INT) ** 2
+    # A 1/f density of S x 1 MHz / f below the sinc's first lobe adds about S x 1 MHz x ln(1 / (500 Hz pi T))
+    expected = (4e-9) ** 2 * 1e6 * math.log(1 / (500.0 * math.pi * T_INT))
+    assert found - white == pytest.approx(expected, rel=0.1)
+
+
+def test_pair_noise_fails_on_a_short_or_garbled_sweep():
+    frequency, output, gain = pair_sweep(stop=1e10)
+    with pytest.raises(MeasurementError):
+        characterise.integrator_noise(frequency, output, gain, T_INT)
+    frequency, output, gain = pair_sweep()
+    with pytest.raises(MeasurementError):
+        characterise.integrator_noise(frequency[:40], output, gain, T_INT)
+    for broken in (math.nan, 0.0, -1e-12):
+        garbled = output.copy()
+        garbled[30] = broken
+        with pytest.raises(MeasurementError):
+            characterise.integrator_noise(frequency, garbled, gain, T_INT)
+    with pytest.raises(MeasurementError):
+        characterise.integrator_noise(frequency, output, 0.0, T_INT)
+
+
+def latch_run(ends=(2.2e-9, 2.0e-9), thresholds=(0.80, 0.75)):
+    """A clock that rises through VDD/2 at 1.3 ns and latch gaps that reach zero at ends."""
+    time = np.linspace(0, 5e-9, 501)
+    clock = np.clip((time - 1.2e-9) / 0.2e-9, 0, 1) * 1.8
+    gaps = [1e9 * (time - end) for end in ends]
+    levels = [np.full_like(time, value) for value in thresholds]
+    return time, clock, gaps, levels
+
+
+def test_integration_ends_where_the_first_latch_device_turns_on():
+    for ends, thresholds in (((2.2e-9, 2.0e-9), (0.80, 0.75)), ((2.0e-9, 2.2e-9), (0.75, 0.80))):
+        time, clock, gaps, levels = latch_run(ends, thresholds)
+        found = characterise.integration_time(time, clock, 1.8, gaps, levels)
+        assert found.time == pytest.approx(0.7e-9, rel=1e-6)
+        assert found.threshold == pytest.approx(0.75)
+
+
+def test_integration_fails_without_a_clock_edge_or_a_latch():
+    time, clock, gaps, levels = latch_run()
+    with pytest.raises(MeasurementError):
+        characterise.integration_time(time, np.zeros_like(time), 1.8, gaps, levels)
+    with pytest.raises(MeasurementError):
+        characterise.integration_time(time, clock, 1.8, [gap - 10.0 for gap in gaps], levels)
+    with pytest.raises(MeasurementError):
+        characterise.integration_time(time, clock, 1.8, [gaps[0][:300], gaps[1]], levels)
+
+
+def test_trip_shift_per_volt_from_two_supplies():
+    low, high = np.zeros(COMPARATORS), np.zeros(COMPARATORS)
+    low[3], high[3] = -20e-6, 10e-6
+    found = characterise.trip_shift(low, high, 0.015)
+    assert found[3] == pytest.approx(1e-3) and found[0] == 0
+    assert characterise.trip_shift(high, low, 0.015)[3] == pytest.approx(-1e-3)
+    with pytest.raises(MeasurementError):
+        characterise.trip_shift(low[:7], high[:7])
+
+
+def test_bisection_brackets_every_trip_point_at_once():
+    trips = np.array([-1.2e-3, 0.3e-3, 1e-6, -2e-6])
+    calls = []
+
+    def decide(inputs):
+        calls.append(inputs.copy())
+        return inputs > trips
+
+    low, high = characterise.bisect_together(decide, 4, 2e-3, 12)
+    assert np.all(low <= trips) and np.all(trips < high)
+    assert np.allclose(high - low, 4e-3 / 2 ** 12)
+    assert len(calls) == 12
+
+
+def test_bisection_fails_on_a_comparator_that_never_flips():
+    trips = np.array([-1e-3, 2.5e-3])
+    with pytest.raises(MeasurementError, match="comparator 1"):
+        characterise.bisect_together(lambda inputs: inputs > trips, 2, 2e-3, 8)
+
+
+def test_node_classes_share_one_level_and_spread_back():
+    commons = np.array([1.30, 1.15, 1.11, 1.15, 1.3004, 1.1502, 1.1098, 1.1499])
+    levels = characterise.class_levels(commons)
+    assert levels == pytest.approx([1.3002, 1.150025, 1.1099])
+    assert np.allclose(characterise.per_comparator([1.0, 2.0, 3.0]), [1, 2, 3, 2, 1, 2, 3, 2])
+    commons[6] = 1.105
+    with pytest.raises(MeasurementError):
+        characterise.class_levels(commons)

@@ -166,3 +166,39 @@ def test_parameter_file_with_a_short_list_fails(tmp_path):
     path.write_text(json.dumps(record))
     with pytest.raises(MeasurementError):
         model.read_parameters(path)
+
+
+# ---- SUPPLY RIPPLE --------------------------------------------------------------------------------------
+
+def test_a_trip_shift_moves_the_boundaries_by_its_arcsine():
+    parameters = model.ideal(node_gain=1.5)
+    parameters.steps_i = parameters.steps_q = np.zeros(model.BITS)
+    parameters.supply = np.zeros(8)
+    parameters.supply[5] = -2e-3
+    found = model.ripple_shift(parameters, AMPLITUDE)
+    assert found == pytest.approx(math.degrees(math.asin(2e-3 * model.RIPPLE_V / (AMPLITUDE * 1.5))), rel=1e-6)
+
+
+def test_ripple_shift_starts_from_the_trip_points():
+    parameters = untrimmed()
+    parameters.trips = np.full(8, 0.09)
+    parameters.supply = np.full(8, 1.0)
+    expected = math.degrees(math.asin((0.09 + model.RIPPLE_V) / AMPLITUDE) - math.asin(0.09 / AMPLITUDE))
+    assert model.ripple_shift(parameters, AMPLITUDE) == pytest.approx(expected, rel=1e-6)
+
+
+def test_ripple_shift_takes_given_shifts_and_the_larger_in_both_orders():
+    parameters = untrimmed()
+    small, large = np.zeros(8), np.zeros(8)
+    small[1], large[6] = 1e-3, -3e-3
+    expected = math.degrees(math.asin(3e-3 * model.RIPPLE_V / AMPLITUDE))
+    assert model.ripple_shift(parameters, AMPLITUDE, small + large) == pytest.approx(expected, rel=1e-6)
+    small[6], large[1] = -1e-3, 3e-3
+    small[1] = large[6] = 0.0
+    assert model.ripple_shift(parameters, AMPLITUDE, small + large) == pytest.approx(expected, rel=1e-6)
+    assert model.ripple_shift(parameters, AMPLITUDE) == 0.0
+
+
+def test_ripple_shift_fails_on_a_short_list():
+    with pytest.raises(MeasurementError):
+        model.ripple_shift(model.ideal(), AMPLITUDE, np.zeros(7))

@@ -1,5 +1,6 @@
 import ctypes
 import math
+import os
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -7,7 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from . import dac, model, phase
-from .bench import BOUNDARY_AMPLITUDE, GATE_LINES, PROJECTIONS, command, environment
+from .bench import (BOUNDARY_AMPLITUDE, GATE_LINES, PROJECTIONS, STATIC_EDGE, STATIC_OPTIONS, STATIC_READ, STATIC_STEP,
+                    STATIC_STEP_CAP, command, environment)
 from .dac import DacBench
 from .ngspice import SimulationError
 from .phase import COMPARATORS, SECTOR_DEG, MeasurementError
@@ -33,6 +35,28 @@ GAIN_AGREEMENT = 0.05
 # The I and Q offsets from the node levels and from the DAC bench's trip search differ only by the trip points'
 # resolution and decision noise, well under this.
 OFFSET_AGREEMENT = 0.5e-3  # V
+
+# The comparators alone, at their nodes' common mode as the trimmed core gives it, each group of eight on its own
+# supply and clock buffers: the corner's supply and the supply moved by half the ripple either way.
+COMPARATOR_SUPPLIES = {"nominal": 0.0, "low": -model.RIPPLE_V, "high": model.RIPPLE_V}
+NODE_RESISTANCE = 80e3  # the projection load
+NODE_CAPACITANCE = 150e-15  # the array's extracted node and the wire to the comparator row
+# Trip points lie within 0.3 mV of zero; 14 halvings of +-2 mV leave 0.24 uV, under 1% of the trip shift
+TRIP_SPAN = 2e-3  # V at the node
+TRIP_HALVINGS = 14
+# The pair's density is weighted by the integrator's sinc^2 up to 40 times 1/T_int, and the white tail above
+# the sweep is added in closed form (under 2% of the power).
+COMPARATOR_NOISE_START = NOISE_BAND[0]
+COMPARATOR_NOISE_STOP = 1e11
+COMPARATOR_NOISE_POINTS = 10  # a decade
+# Comparators on nodes of equal unit count sit at one common mode and are simulated once
+LEVEL_CLASSES = ((0, 4), (1, 3, 5, 7), (2, 6))  # 13, 17 and 18 units a side
+LEVEL_AGREEMENT = 1e-3  # V
+# With the converter's trtol alone the trip points at VDD - 15 mV, VDD and VDD + 15 mV scattered by 20 uV about a
+# line; with reltol 1e-4 they lie on it within 0.5 uV.
+COMPARATOR_OPTIONS = f"{STATIC_OPTIONS} reltol=1e-4"
+LATCH_DEVICES = ("xmlatn", "xmlatp")  # cross-coupled NMOS, sources on midn and midp
+LATCH_MODEL = "msky130_fd_pr__nfet_01v8"
 
 
 # ---- RESPONSE ARITHMETIC --------------------------------------------------------------------------------
@@ -108,7 +132,7 @@ def angle_errors(a, b):
     return phase.wrap(errors - np.mean(errors))
 
 
-def parameters(response, codes, trips, steps_i=None, steps_q=None, input_noise=0.0, supply=None):
+def parameters(response, codes, trips, steps_i=None, steps_q=None, input_noise=0.0, supply=None, comparator_noise=0.0):
     """Model parameters at the trim codes the response was taken at.
 
     Without a DAC table the model's typical steps stand in: at these codes they cancel out of every node
@@ -124,6 +148,7 @@ def parameters(response, codes, trips, steps_i=None, steps_q=None, input_noise=0
         gain_i=float(response.gains[0]), gain_q=float(response.gains[1]),
         offset_i=i - model.dac_level(steps_i, codes[0]), offset_q=q - model.dac_level(steps_q, codes[1]),
         projection_offsets=list(rest), trips=list(trips), input_noise=float(input_noise),
+        comparator_noise=float(comparator_noise),
         supply=list(np.zeros(COMPARATORS) if supply is None else supply),
         steps_i=list(steps_i), steps_q=list(steps_q))
 
@@ -175,10 +200,137 @@ def referred_noise(frequency, output, referred, contributions, band=NOISE_BAND):
     return Noise(math.sqrt(power) / gain, gain, load_power / power)
 
 
+# ---- COMPARATOR ARITHMETIC -------------------------------------------------------------------------------
+
+@dataclass
+class Integration:
+    time: float  # s, clock edge to the latch's turn-on
+    threshold: float  # V, the latch NMOS threshold at its turn-on
+
+
+def integration_time(time, clock, vdd, gaps, thresholds):
+    """The comparator's integration phase: from its clock rising through VDD/2 until either cross-coupled NMOS
+    reaches its threshold (gap = Vgs - Vth crosses zero), where regeneration takes over.
+
+    gaps and thresholds hold one waveform for each latch device, on the time points of time and clock.
+    """
+    time, clock = np.asarray(time, dtype=float), np.asarray(clock, dtype=float)
+    waves = [np.asarray(wave, dtype=float) for wave in (*gaps, *thresholds)]
+    if time.ndim != 1 or time.size < 2 or clock.shape != time.shape or not gaps or len(gaps) != len(thresholds):
+        raise MeasurementError("integration run missing or of unequal lengths")
+    if any(wave.shape != time.shape or not np.all(np.isfinite(wave)) for wave in waves) \
+            or not np.all(np.isfinite(clock)) or not np.all(np.diff(time) > 0):
+        raise MeasurementError("integration run garbled")
+    edges = phase.crossings(time, clock, 0.5 * vdd, True)
+    if edges.size == 0:
+        raise MeasurementError("the comparator clock never rose")
+    ends = []
+    for gap, threshold in zip(gaps, thresholds):
+        later = time > edges[0]
+        on = phase.crossings(time[later], np.asarray(gap, dtype=float)[later], 0.0, True)
+        if on.size:
+            ends.append((on[0], float(np.interp(on[0], time, threshold))))
+    if not ends:
+        raise MeasurementError("the latch never turned on after the clock edge")
+    end, threshold = min(ends)
+    return Integration(end - edges[0], threshold)
+
+
+def integrator_noise(frequency, output, gain, time, start=COMPARATOR_NOISE_START):
+    """Input-referred rms noise of a pair that integrates its current for time: the density output / gain weighted
+    by the integrator's |sinc(f time)|^2, whose noise bandwidth is 1 / (2 time) for white noise.
+
+    Noise slower than start acts as an offset and is left out. The sweep must reach 20 / time, and the white
+    tail above it is added as S(top) / (2 pi^2 time^2 top).
+    """
+    frequency, output = np.asarray(frequency, dtype=float), np.asarray(output, dtype=float)
+    if frequency.ndim != 1 or frequency.size < 2 or output.shape != frequency.shape:
+        raise MeasurementError("comparator noise sweep missing or of unequal lengths")
+    if not (np.all(np.isfinite(output)) and np.all(np.diff(frequency) > 0) and frequency[0] > 0):
+        raise MeasurementError("comparator noise sweep garbled")
+    if not (math.isfinite(gain) and gain > 0 and math.isfinite(time) and time > 0):
+        raise MeasurementError(f"comparator gain {gain:.4g} or integration time {time:.4g} s is not positive")
+    if np.any(output <= 0):
+        raise MeasurementError("the comparator makes no noise")
+    top = frequency[-1]
+    if frequency[0] > start * 1.01 or top < 20 / time:
+        raise MeasurementError(f"comparator noise sweep {frequency[0]:.3g} to {top:.3g} Hz misses "
+                               f"{start:.3g} to {20 / time:.3g} Hz")
+
+    # Smooth density on a grid that resolves every lobe of the sinc
+    knee = min(1 / time, top)
+    grid = np.concatenate([np.geomspace(start, knee, 2000), np.arange(knee, top, 1 / (40 * time))[1:], [top]])
+    density = np.exp(np.interp(np.log(grid), np.log(frequency), 2 * np.log(output / gain)))
+    power = float(np.trapezoid(density * np.sinc(grid * time) ** 2, grid))
+    power += density[-1] / (2 * math.pi ** 2 * time ** 2 * top)
+    return math.sqrt(power)
+
+
+def class_levels(commons, classes=LEVEL_CLASSES):
+    """The common mode of each class of nodes, the mean of its members, which must agree within LEVEL_AGREEMENT."""
+    commons = np.asarray(commons, dtype=float)
+    if commons.shape != (COMPARATORS,) or not np.all(np.isfinite(commons)):
+        raise MeasurementError("node common modes missing or not finite")
+    levels = []
+    for members in classes:
+        values = commons[list(members)]
+        if values.max() - values.min() > LEVEL_AGREEMENT:
+            raise MeasurementError(f"nodes {members} sit {1e3 * (values.max() - values.min()):.2f} mV apart")
+        levels.append(float(values.mean()))
+    return np.array(levels)
+
+
+def per_comparator(values, classes=LEVEL_CLASSES):
+    """A figure of each class spread to the comparators of that class."""
+    values = np.asarray(values, dtype=float)
+    if values.shape != (len(classes),):
+        raise MeasurementError(f"{values.size} figures for {len(classes)} classes")
+    found = np.zeros(COMPARATORS)
+    for value, members in zip(values, classes):
+        found[list(members)] = value
+    return found
+
+
+def trip_shift(low, high, step=model.RIPPLE_V):
+    """Each comparator's trip shift per supply volt from its trip points at VDD - step and VDD + step."""
+    low, high = np.asarray(low, dtype=float), np.asarray(high, dtype=float)
+    if low.shape != (COMPARATORS,) or high.shape != (COMPARATORS,) or not np.all(np.isfinite(high - low)):
+        raise MeasurementError("trip points at the moved supply missing or not finite")
+    return (high - low) / (2 * step)
+
+
+def bisect_together(decide, count, span=TRIP_SPAN, halvings=TRIP_HALVINGS):
+    """Bisect count comparators at once for the input where each one's bit goes from 0 to 1, within +-span.
+
+    decide(inputs) simulates all of them and returns their bits. The ends are simulated only for comparators
+    whose every step fell on one side, and a comparator that does not flip between them fails.
+    Returns the brackets (low, high).
+    """
+    low, high = np.full(count, -span), np.full(count, span)
+    seen_low, seen_high = np.zeros(count, bool), np.zeros(count, bool)
+    for _ in range(halvings):
+        middle = 0.5 * (low + high)
+        bits = np.asarray(decide(middle), dtype=bool)
+        if bits.shape != (count,):
+            raise MeasurementError(f"{bits.size} decisions for {count} comparators")
+        high, low = np.where(bits, middle, high), np.where(bits, low, middle)
+        seen_high |= bits
+        seen_low |= ~bits
+    for seen, end, wanted in ((seen_low, -span, False), (seen_high, span, True)):
+        if not seen.all():
+            bits = np.asarray(decide(np.full(count, end)), dtype=bool)
+            failed = np.flatnonzero(~seen & (bits != wanted))
+            if failed.size:
+                raise MeasurementError(f"comparator {failed[0]}: no flip between {-span * 1e3:g} and "
+                                       f"{span * 1e3:g} mV")
+    return low, high
+
+
 # ---- SESSION --------------------------------------------------------------------------------------------
 
-def operating_point(converter, i, q):
-    """Differential gate lines and projections at a static input, from an operating point."""
+def operating_point(converter, i, q, common=False):
+    """Differential gate lines and projections at a static input, from an operating point, and with common the
+    projections' common modes as well."""
     converter.static_input(i, q)
     _, text = converter.session.run("op")
     converter.fallbacks += "stepping" in text.lower()
@@ -187,6 +339,8 @@ def operating_point(converter, i, q):
     converter.check_alive(values)
     lines = np.array([values[p] - values[n] for p, n in GATE_LINES])
     nodes = np.array([values[p] - values[n] for p, n in PROJECTIONS])
+    if common:
+        return lines, nodes, np.array([0.5 * (values[p] + values[n]) for p, n in PROJECTIONS])
     return lines, nodes
 
 
@@ -202,18 +356,23 @@ def session_parameters(converter, trips, steps_i=None, steps_q=None):
 
 
 def supply_levels(converter, step=SUPPLY_STEP):
-    """Node levels with no input at VDD - step and VDD + step; the supply is set back afterwards."""
-    found = []
+    """Node levels and their common modes with no input at VDD - step and VDD + step, as ((low, high),
+    (low, high)); the supply is set back afterwards."""
+    levels, commons = [], []
     try:
         for moved in (converter.vdd - step, converter.vdd + step):
             converter.session.command(f"alter vsupply dc = {moved:.6g}")
-            found.append(operating_point(converter, 0.0, 0.0)[1])
+            _, nodes, common = operating_point(converter, 0.0, 0.0, common=True)
+            levels.append(nodes)
+            commons.append(common)
     finally:
         converter.session.command(f"alter vsupply dc = {converter.vdd:.6g}")
-    return found
+    return levels, commons
 
 
 class ModelBench(DacBench):
+    comparator_cpu = 0.0
+
     def __init__(self, folder, root):
         super().__init__(folder, root)
         self.amplitude = BOUNDARY_AMPLITUDE
@@ -222,7 +381,7 @@ class ModelBench(DacBench):
         """Input-referred noise of I (at P4) and of Q (at P0) from .noise at the present codes, an estimate.
 
         KLU breaks .noise, so the circuit is loaded again with the sparse solver and the nodesets of the last
-        reseed. It is the session's last analysis.
+        reseed. It is the converter's last analysis: the comparators alone follow in circuits of their own.
         """
         self.session.command("remcirc")
         self.session.source(self._deck("converter_noise.sp", [".option sparse noinit", *self.nodesets]))
@@ -246,6 +405,139 @@ class ModelBench(DacBench):
             found[path] = referred_noise(values["frequency"], values["onoise_spectrum"], values["inoise_spectrum"],
                                          contributions, band)
         return found
+
+    # ---- COMPARATORS ALONE ---------------------------------------------------------------------------
+
+    def comparator_deck(self, name, lines):
+        deck = self.folder / name
+        deck.write_text("\n".join([
+            f"* comparators alone, {os.environ.get('SIGNOFF_CORNER', 'no corner')}",
+            f".include {environment('SIGNOFF_HEADER')}",
+            f".include {self.netlist}",
+            *lines, ".end", ""]))
+        return deck
+
+    def comparators(self, commons):
+        """Load one comparator for each class of LEVEL_CLASSES on each supply of COMPARATOR_SUPPLIES, driven as in
+        the core: the clock through 500 Ohm into a clkbuf_2 and clkbuf_8 of their own supply with the star wire,
+        each input through its node load from a source at the class's common mode, each q into one gate.
+        commons maps a supply to the eight nodes' common modes. The latches are held with q high."""
+        self.class_levels = {group: class_levels(values) for group, values in commons.items()}
+        lines = [f"vclock clk_src 0 pulse(0 {self.vdd:.6g} {STATIC_EDGE:.6g} 200p 200p 62.3n 125n)",
+                 ".option klu noinit"]
+        nodesets = []
+        for group, offset in COMPARATOR_SUPPLIES.items():
+            supply = self.vdd + offset
+            lines += [f"vsupply_{group} vdd_{group} 0 dc {supply:.6g}",
+                      f"rclock_{group} clk_src clk_in_{group} 500",
+                      f"xclk_in_{group} clk_in_{group} 0 0 vdd_{group} vdd_{group} clk_mid_{group} sky130_fd_sc_hd__clkbuf_2",
+                      f"xclk_out_{group} clk_mid_{group} 0 0 vdd_{group} vdd_{group} clk_{group} sky130_fd_sc_hd__clkbuf_8",
+                      f"cw_clk_{group} clk_{group} 0 30f"]
+            for k, level in enumerate(self.class_levels[group]):
+                unit = f"{group}_{k}"
+                lines += [f"vp_{unit} srcp_{unit} 0 dc {level:.9g}", f"vn_{unit} srcn_{unit} 0 dc {level:.9g}",
+                          f"rp_{unit} srcp_{unit} inp_{unit} {NODE_RESISTANCE:g}",
+                          f"rn_{unit} srcn_{unit} inn_{unit} {NODE_RESISTANCE:g}",
+                          f"cp_{unit} inp_{unit} 0 {NODE_CAPACITANCE:g}", f"cn_{unit} inn_{unit} 0 {NODE_CAPACITANCE:g}",
+                          f"xcomp_{unit} vdd_{group} 0 clk_{group} inp_{unit} inn_{unit} q_{unit} qb_{unit} tanphi_comp",
+                          f"cw_q_{unit} q_{unit} 0 10f",
+                          f"xload_{unit} q_{unit} 0 0 vdd_{group} vdd_{group} load_{unit} sky130_fd_sc_hd__inv_1"]
+                nodesets += [f"v(q_{unit})={supply:.6g}", f"v(qb_{unit})=0"]
+        lines.append(".nodeset " + " ".join(nodesets))
+
+        # The nominal group's latch devices give the integration phase
+        self.latch_waves = {}
+        for k in range(len(LEVEL_CLASSES)):
+            instance = f"xcomp_nominal_{k}"
+            for device, source, gate in zip(LATCH_DEVICES, ("midn", "midp"), ("outp", "outn")):
+                self.latch_waves[(k, device)] = (f"{instance}.{gate}", f"{instance}.{source}",
+                                                 f"@m.{instance}.{device}.{LATCH_MODEL}[vth]")
+        saved = [f"v(q_{group}_{k})" for group in COMPARATOR_SUPPLIES for k in range(len(LEVEL_CLASSES))]
+        saved += ["v(clk_nominal)"] + [f"v({gate}) v({source}) {threshold}"
+                                       for gate, source, threshold in self.latch_waves.values()]
+        lines.append(".save " + " ".join(saved))
+        self.session.command("remcirc")
+        self.session.source(self.comparator_deck("comparators.sp", lines))
+
+    def decide_alone(self, inputs, integration=False):
+        """One decision of every comparator from latches held high at differential inputs (V, in the order of
+        COMPARATOR_SUPPLIES and then of LEVEL_CLASSES), read STATIC_READ after the clock edge. With integration the
+        nominal group's integration phases come back as well."""
+        classes = len(LEVEL_CLASSES)
+        units = [f"{group}_{k}" for group in COMPARATOR_SUPPLIES for k in range(classes)]
+        commons = np.concatenate([self.class_levels[group] for group in COMPARATOR_SUPPLIES])
+        for unit, common, value in zip(units, commons, inputs):
+            self.session.command(f"alter vp_{unit} dc = {common + value / 2:.9g}")
+            self.session.command(f"alter vn_{unit} dc = {common - value / 2:.9g}")
+        self.session.command(f"option {COMPARATOR_OPTIONS}")
+        names = ["time"] + [f"q_{unit}" for unit in units]
+        if integration:
+            names += ["clk_nominal"] + [name for wave in self.latch_waves.values() for name in wave]
+        cpu, text = self.session.run(f"tran {STATIC_STEP:.6g} {STATIC_EDGE + STATIC_READ:.6g} 0 {STATIC_STEP_CAP:.6g}")
+        self.fallbacks += "transient op" in text.lower()
+        self.comparator_cpu += cpu
+        values = self.session.vectors(names)
+        supplies = np.repeat([self.vdd + offset for offset in COMPARATOR_SUPPLIES.values()], classes)
+        bits = np.array([values[f"q_{unit}"][-1] > supply / 2 for unit, supply in zip(units, supplies)])
+        if not integration:
+            return bits
+        found = []
+        for k in range(classes):
+            gaps, thresholds = [], []
+            for device in LATCH_DEVICES:
+                gate, source, threshold = self.latch_waves[(k, device)]
+                gaps.append(values[gate] - values[source] - values[threshold])
+                thresholds.append(values[threshold])
+            found.append(integration_time(values["time"], values["clk_nominal"], self.vdd, gaps, thresholds))
+        return bits, found
+
+    def comparator_trips(self, commons):
+        """Integration phase of each class of comparators at the corner's supply, and each class's trip point (V at
+        its input) on each supply of COMPARATOR_SUPPLIES."""
+        self.comparators(commons)
+        classes = len(LEVEL_CLASSES)
+        count = len(COMPARATOR_SUPPLIES) * classes
+        _, integrations = self.decide_alone(np.zeros(count), integration=True)
+        low, high = bisect_together(self.decide_alone, count)
+        trips = 0.5 * (low + high)
+        return integrations, {group: trips[n * classes:(n + 1) * classes] for n, group in enumerate(COMPARATOR_SUPPLIES)}
+
+    def comparator_noise(self, commons, integrations):
+        """Input-referred noise of each class of comparators at its common mode, an estimate: .noise of the pair with
+        the clock high, the drains of the pair held at VDD less half the latch threshold (the middle of their
+        fall in the integration phase) and the latch outputs held at VDD, integrated over the comparator's own
+        integration time."""
+        lines = [".option sparse noinit", f"vsupply vdd 0 dc {self.vdd:.6g}", f"vclock clk 0 dc {self.vdd:.6g}"]
+        nodesets = []
+        for k, (common, integration) in enumerate(zip(class_levels(commons), integrations)):
+            instance = f"xcomp_{k}"
+            lines += [f"vd_{k} d_{k} 0 dc 0 ac 1", f"vc_{k} c_{k} 0 dc {common:.9g}",
+                      f"ep_{k} inp_{k} c_{k} d_{k} 0 0.5", f"en_{k} inn_{k} c_{k} d_{k} 0 -0.5",
+                      f"{instance} vdd 0 clk inp_{k} inn_{k} q_{k} qb_{k} tanphi_comp",
+                      f"xload_{k} q_{k} 0 0 vdd vdd load_{k} sky130_fd_sc_hd__inv_1",
+                      f"vmidn_{k} vdd {instance}.midn dc {integration.threshold / 2:.6g}",
+                      f"vmidp_{k} vdd {instance}.midp dc {integration.threshold / 2:.6g}",
+                      f"voutn_{k} vdd {instance}.outn dc 0", f"voutp_{k} vdd {instance}.outp dc 0",
+                      f"bout_{k} out_{k} 0 v = i(vmidn_{k}) - i(vmidp_{k})"]
+            nodesets += [f"v(q_{k})={self.vdd:.6g}", f"v(qb_{k})=0"]
+        lines.append(".nodeset " + " ".join(nodesets))
+        self.session.command("remcirc")
+        self.session.source(self.comparator_deck("comparators_noise.sp", lines))
+        decades = math.log10(COMPARATOR_NOISE_STOP / COMPARATOR_NOISE_START)
+        found = []
+        for k, integration in enumerate(integrations):
+            cpu, _ = self.session.run(f"noise v(out_{k}) vd_{k} dec {COMPARATOR_NOISE_POINTS} "
+                                      f"{COMPARATOR_NOISE_START:g} {COMPARATOR_NOISE_STOP:g} 1")
+            self.comparator_cpu += cpu
+            self.session.command(f"setplot {self.spectrum_plot()}")
+            values = self.session.vectors(["frequency", "onoise_spectrum", "inoise_spectrum"])
+            if len(values["frequency"]) < decades * COMPARATOR_NOISE_POINTS:
+                raise SimulationError(f"comparator .noise gave {len(values['frequency'])} points")
+            if not (values["inoise_spectrum"][0] > 0):
+                raise MeasurementError(f"comparator {k}: no input-referred noise at {COMPARATOR_NOISE_START:g} Hz")
+            gain = float(values["onoise_spectrum"][0] / values["inoise_spectrum"][0])
+            found.append(integrator_noise(values["frequency"], values["onoise_spectrum"], gain, integration.time))
+        return np.array(found)
 
     def spectrum_plot(self):
         """The newest noise plot that holds spectra (ngspice writes the totals in a plot of their own)."""
@@ -279,13 +571,22 @@ def main():
 
     # Response, supply and trip points at those codes
     response = respond(bench)
-    low, high = supply_levels(bench)
-    supply = supply_sensitivity(low, high)
+    (low, high), (common_low, common_high) = supply_levels(bench)
+    node_part = supply_sensitivity(low, high)
     trips, _ = bench.trip_points(windows=TRIP_WINDOWS)
     noise = bench.noise()
 
+    # Comparators alone at the common modes of the nodes, which move with the supply as the core moves them
+    started_alone = time.process_time()
+    slope = (common_high - common_low) / (2 * SUPPLY_STEP)
+    commons = {group: 0.5 * (common_low + common_high) + slope * offset for group, offset in COMPARATOR_SUPPLIES.items()}
+    integrations, class_trips = bench.comparator_trips(commons)
+    class_noise = bench.comparator_noise(commons["nominal"], integrations)
+    trip_part = trip_shift(per_comparator(class_trips["low"]), per_comparator(class_trips["high"]))
+    alone_cpu = time.process_time() - started_alone
+
     parameters_found = parameters(response, codes, trips, steps["i"], steps["q"],
-                                  max(noise["i"].rms, noise["q"].rms), supply)
+                                  max(noise["i"].rms, noise["q"].rms), node_part + trip_part, class_noise.max())
     model.write_parameters(folder / "parameters.json", parameters_found)
 
     # The two routes to the offsets at the sign comparators
@@ -308,7 +609,11 @@ def main():
     worst_trip, trip = phase.worst(list(trips))
     worst_angle, angle = phase.worst(list(angle_errors(a, b)))
     sizes = np.hypot(a, b)
-    worst_supply, sensitivity = phase.worst(list(supply))
+    worst_supply, sensitivity = phase.worst(list(parameters_found.supply))
+    worst_node, node_sensitivity = phase.worst(list(node_part))
+    worst_class = int(np.argmax(class_noise))
+    ripple = {"": None, "_node": node_part, "_trip": trip_part}
+    ripple = {part: model.ripple_shift(parameters_found, BOUNDARY_AMPLITUDE, shifts) for part, shifts in ripple.items()}
 
     figures = [("enob_bits", worst), ("enob_worst_tone_mv", amplitude * 1e3)]
     figures += [(f"enob_{round(tone * 1e3)}mv_bits", value) for tone, value in tones.items()]
@@ -325,10 +630,25 @@ def main():
                 ("own_offset_i_mv", own["i"] * 1e3), ("own_offset_q_mv", own["q"] * 1e3),
                 ("projection_offset_max_mv", np.abs(parameters_found.projection_offsets).max() * 1e3),
                 ("supply_max_mv_per_v", abs(sensitivity) * 1e3), ("supply_max_comparator", worst_supply),
+                ("node_shift_max_mv_per_v", abs(node_sensitivity) * 1e3), ("node_shift_max_comparator", worst_node)]
+    figures += [(f"trip_shift_p{k}_mv_per_v", value * 1e3) for k, value in enumerate(trip_part)]
+    figures += [(f"ripple_shift{part}_deg", value) for part, value in ripple.items()]
+    figures += [("comparator_noise_uv", parameters_found.comparator_noise * 1e6),
+                ("comparator_noise_comparator", LEVEL_CLASSES[worst_class][0]),
+                ("integration_ps", integrations[worst_class].time * 1e12)]
+    for members, value, integration in zip(LEVEL_CLASSES, class_noise, integrations):
+        figures += [(f"comparator_noise_p{members[0]}_uv", value * 1e6),
+                    (f"integration_p{members[0]}_ps", integration.time * 1e12),
+                    (f"latch_threshold_p{members[0]}_mv", integration.threshold * 1e3)]
+    for group in COMPARATOR_SUPPLIES:
+        figures += [(f"trip_alone_{group}_p{members[0]}_uv", value * 1e6)
+                    for members, value in zip(LEVEL_CLASSES, class_trips[group])]
+    figures += [
                 ("typical_step_i_mv", dac.typical_step(steps_mv["i"])),
                 ("typical_step_q_mv", dac.typical_step(steps_mv["q"])),
                 ("trim_i_code", codes[0]), ("trim_q_code", codes[1]),
-                ("op_fallbacks", bench.fallbacks), ("cpu_s", time.process_time() - started)]
+                ("op_fallbacks", bench.fallbacks), ("comparator_alone_cpu_s", alone_cpu),
+                ("cpu_s", time.process_time() - started)]
     for name, value in figures:
         print(f"{name} = {value:.6g}")
 

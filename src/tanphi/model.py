@@ -27,6 +27,11 @@ class Parameters:
     the transconductors turn input volts into gate-line volts, the array turns gate-line volts into node volts,
     and o_k is what the array and the loads add to the node on their own. The I and Q offsets are taken where
     the sign comparators see them, so o_4 and o_0 are zero.
+
+    supply is the shift of comparator k's effective trip point per supply volt, as words() applies it: the
+    comparator's own trip shift less the shift of its node. A node that rises with the supply meets its trip
+    point earlier, as a trip point that falls would. comparator_noise is an estimate, the pair's noise over the
+    integration phase referred to the node; it leaves out the latch, reset and kT/C noise.
     """
 
     weights_i: list  # node V per I gate-line V, one a projection (negative where P_k falls with I)
@@ -38,8 +43,8 @@ class Parameters:
     projection_offsets: list = field(default_factory=lambda: [0.0] * COMPARATORS)  # o_k at the node
     trips: list = field(default_factory=lambda: [0.0] * COMPARATORS)  # comparator trip points at the node
     input_noise: float = 0.0  # rms, input-referred, each of I and Q (an estimate from .noise)
-    comparator_noise: float = 0.0  # rms at the node (an estimate)
-    supply: list = field(default_factory=lambda: [0.0] * COMPARATORS)  # trip shift at the node per supply V
+    comparator_noise: float = 0.0  # rms at the node, each decision (an estimate from .noise)
+    supply: list = field(default_factory=lambda: [0.0] * COMPARATORS)  # effective trip shift at the node per supply V
     steps_i: list = field(default_factory=lambda: [2 ** k * 2.2e-3 for k in range(BITS)])  # signed, input-referred
     steps_q: list = field(default_factory=lambda: [2 ** k * 2.2e-3 for k in range(BITS)])
 
@@ -160,6 +165,24 @@ def boundary_error(parameters, amplitude, codes=None):
     found = boundaries(a, b, node_offsets(parameters, codes), parameters.trips, amplitude)
     rotation, errors = phase.remove_rotation(found)
     return abs(phase.worst(errors)[1]), rotation
+
+
+def ripple_shift(parameters, amplitude, supply=None, ripple=RIPPLE_V, codes=None):
+    """Worst shift in deg of the 16 boundaries when the supply steps by +ripple or -ripple, from the effective
+    trip shifts (supply, V at the node per supply V, the parameters' own unless given).
+
+    A trip point moved by d shifts its boundaries by asin((trip + d - offset) / (A R)) - asin((trip - offset) / (A R)).
+    """
+    codes = nearest_codes(parameters) if codes is None else codes
+    supply = parameters.supply if supply is None else np.asarray(supply, dtype=float)
+    if supply.shape != (COMPARATORS,) or not np.all(np.isfinite(supply)):
+        raise MeasurementError(f"supply shifts need {COMPARATORS} finite values")
+    a, b = parameters.coefficients()
+    offsets = node_offsets(parameters, codes)
+    still = boundaries(a, b, offsets, parameters.trips, amplitude)
+    shifts = [phase.wrap(boundaries(a, b, offsets, parameters.trips + sign * ripple * supply, amplitude) - still)
+              for sign in (1.0, -1.0)]
+    return float(np.max(np.abs(shifts)))
 
 
 # ---- TONE AND ENOB --------------------------------------------------------------------------------------
