@@ -421,11 +421,16 @@ class ModelBench(DacBench):
         """Load one comparator for each class of LEVEL_CLASSES on each supply of COMPARATOR_SUPPLIES, driven as in
         the core: the clock through 500 Ohm into a clkbuf_2 and clkbuf_8 of their own supply with the star wire,
         each input through its node load from a source at the class's common mode, each q into one gate.
-        commons maps a supply to the eight nodes' common modes. The latches are held with q high."""
+        commons maps a supply to the eight nodes' common modes.
+
+        The latches are held with q high. With nodesets on q and qb alone the operating point took gmin stepping
+        and left every latch metastable, whose first decision reads about 1 mV low at tt, so the circuit is loaded
+        again with its whole operating point as nodesets, as the converter session does.
+        """
         self.class_levels = {group: class_levels(values) for group, values in commons.items()}
         lines = [f"vclock clk_src 0 pulse(0 {self.vdd:.6g} {STATIC_EDGE:.6g} 200p 200p 62.3n 125n)",
                  ".option klu noinit"]
-        nodesets = []
+        held = {}
         for group, offset in COMPARATOR_SUPPLIES.items():
             supply = self.vdd + offset
             lines += [f"vsupply_{group} vdd_{group} 0 dc {supply:.6g}",
@@ -442,8 +447,21 @@ class ModelBench(DacBench):
                           f"xcomp_{unit} vdd_{group} 0 clk_{group} inp_{unit} inn_{unit} q_{unit} qb_{unit} tanphi_comp",
                           f"cw_q_{unit} q_{unit} 0 10f",
                           f"xload_{unit} q_{unit} 0 0 vdd_{group} vdd_{group} load_{unit} sky130_fd_sc_hd__inv_1"]
-                nodesets += [f"v(q_{unit})={supply:.6g}", f"v(qb_{unit})=0"]
-        lines.append(".nodeset " + " ".join(nodesets))
+                held.update({f"q_{unit}": supply, f"qb_{unit}": 0.0})
+
+        # Operating point, then every node of it as a nodeset with the latches at their rails
+        self.session.command("remcirc")
+        self.session.source(self.comparator_deck("comparators_start.sp", lines + [
+            ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in held.items())]))
+        self.session.command("save all")
+        self.session.run("op")
+        start = {name: self.session.vector(name)[0] for name in self.session.names() if "#" not in name}
+        self.session.command("destroy all")
+        start.update(held)
+        # KLU refuses a nodeset on a node that only voltage sources touch
+        driven = ("vdd_", "clk_src", "srcp_", "srcn_")
+        lines.append(".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in start.items()
+                                            if not name.startswith(driven)))
 
         # The nominal group's latch devices give the integration phase
         self.latch_waves = {}
@@ -478,6 +496,9 @@ class ModelBench(DacBench):
         self.comparator_cpu += cpu
         values = self.session.vectors(names)
         supplies = np.repeat([self.vdd + offset for offset in COMPARATOR_SUPPLIES.values()], classes)
+        starts = np.array([values[f"q_{unit}"][0] for unit in units])
+        if np.any(starts < 0.9 * supplies):
+            raise SimulationError(f"comparator latches start at {starts.min():.3f} V, not held high")
         bits = np.array([values[f"q_{unit}"][-1] > supply / 2 for unit, supply in zip(units, supplies)])
         if not integration:
             return bits
