@@ -36,24 +36,25 @@ GAIN_AGREEMENT = 0.05
 # resolution and decision noise, well under this.
 OFFSET_AGREEMENT = 0.5e-3  # V
 
-# The comparators alone, at their nodes' common mode as the trimmed core gives it, each group of eight on its own
-# supply and clock buffers: the corner's supply and the supply moved by half the ripple either way.
+# The comparators alone, at their nodes' common mode as the trimmed core gives it, each group on its own supply
+# and clock buffers: the corner's supply and the supply moved by half the ripple either way.
 COMPARATOR_SUPPLIES = {"nominal": 0.0, "low": -model.RIPPLE_V, "high": model.RIPPLE_V}
 NODE_RESISTANCE = 80e3  # the projection load
 NODE_CAPACITANCE = 150e-15  # the array's extracted node and the wire to the comparator row
-# Trip points lie within 0.3 mV of zero; 14 halvings of +-2 mV leave 0.24 uV, under 1% of the trip shift
+# Trip points lie within 0.3 mV of zero. 14 halvings of +-2 mV leave 0.24 uV, so the trip shift over the
+# 30 mV between the two supplies is resolved to 16 uV/V.
 TRIP_SPAN = 2e-3  # V at the node
 TRIP_HALVINGS = 14
-# The pair's density is weighted by the integrator's sinc^2 up to 40 times 1/T_int, and the white tail above
-# the sweep is added in closed form (under 2% of the power).
+# The sweep runs to about 100 / T_int, and the white tail above it is added in closed form (0.2% of the power).
 COMPARATOR_NOISE_START = NOISE_BAND[0]
 COMPARATOR_NOISE_STOP = 1e11
 COMPARATOR_NOISE_POINTS = 10  # a decade
 # Comparators on nodes of equal unit count sit at one common mode and are simulated once
 LEVEL_CLASSES = ((0, 4), (1, 3, 5, 7), (2, 6))  # 13, 17 and 18 units a side
 LEVEL_AGREEMENT = 1e-3  # V
-# With the converter's trtol alone the trip points at VDD - 15 mV, VDD and VDD + 15 mV scattered by 20 uV about a
-# line; with reltol 1e-4 they lie on it within 0.5 uV.
+# With the static runs' trtol alone the trip points at VDD - 15 mV, VDD and VDD + 15 mV did not follow the supply
+# (two classes on one step of the bisection, the third 2.7 uV off at tt). With reltol 1e-4 every class rises
+# with the supply by one or two steps.
 COMPARATOR_OPTIONS = f"{STATIC_OPTIONS} reltol=1e-4"
 LATCH_DEVICES = ("xmlatn", "xmlatp")  # cross-coupled NMOS, sources on midn and midp
 LATCH_MODEL = "msky130_fd_pr__nfet_01v8"
