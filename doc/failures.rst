@@ -239,6 +239,21 @@ model`` with the extracted array and the other blocks from their schematics.
   18 mV stops it with no flip. The design's comparators stay far below that (1.5 mV sigma), so the search
   stands, and the model bench checks its result against the offsets from the node levels and the trip points
   (within 0.5 mV). The planted fault of the model is therefore placed in the transconductor.
+- **Comparators alone decided from metastable latches.** The first cut of the comparators' own deck set
+  nodesets on q and qb alone. Its operating point took gmin stepping and left every SR latch at 0.84 V (tt),
+  and from there the first decision read about 1 mV low: trip points of -0.69 to -1.00 mV against +0.03 mV
+  from latches held high, and a trip shift of -1.0 to -1.3 mV/V that put the predicted ripple shift at
+  0.005 deg instead of 0.0002 deg (at ss_cold the same deck gave trip points near +0.02 mV). A probe of q
+  0.5 ns into the run read 0.84 V. Fix: the deck is loaded again with its
+  whole operating point as nodesets and the latches at their rails, as the converter session does, and a run
+  whose q does not start within 10% of its supply fails. The same deck run by hand with ``ngspice -b``, without
+  signoff's ``ngbehavior=hsa``, kept the latches held high and hid the fault, so hand runs take signoff's
+  ``.spiceinit``.
+- **Trip points of the comparators alone did not follow the supply.** With the static runs' trtol = 1 and the
+  default reltol, the trip points at VDD - 15 mV, VDD and VDD + 15 mV fell on one step of the 0.24 uV
+  bisection for two of the three classes and 2.7 uV off for the third (tt). Fix: reltol = 1e-4 in those runs,
+  after which every class rises with the supply by one or two steps. The comparator deck's CPU rose from 14 s
+  to 21 s at tt.
 
 Logic in the converter session
 ------------------------------

@@ -6,8 +6,9 @@ and gives the phase ENOB that the specification judges on it. Each projection at
 
     P_k = gain_i w_i[k] (I + offset_i + DAC_i) + gain_q w_q[k] (Q + offset_q + DAC_q) + o_k
 
-and comparator k sets its bit where P_k exceeds its trip point. The trip point moves with the supply by its
-own sensitivity, and input noise is added to I and Q on every sample. The trim codes are those an exact
+and comparator k sets its bit where P_k exceeds its trip point t_k. Input noise is added to I and Q on every
+sample, and each comparator adds its own noise to its node on every decision. Under a supply step dV the
+trip point becomes t_k + s_k dV, where s_k is the supply term below. The trim codes are those an exact
 calibration ends on: the codes that leave the least offset at comparators 4 and 0, trip points included.
 
 Parameters
@@ -37,20 +38,83 @@ the other blocks from their schematics, and fills every parameter in that one se
      - Each comparator's flip bisected in static phase at 150 mV on runs of one decision from latches held
        high, in windows that widen from +-2.8 to +-45 deg on one grid of 0.044 deg. The trip point is the
        projection at the flip a period after an earlier decision, as the converter session reads it.
-   * - Supply sensitivity (``supply``)
-     - Node levels with no input at VDD +-50 mV. A node that rises with VDD counts as a trip point that falls.
+   * - Supply term (``supply``)
+     - Node levels with no input at VDD +-50 mV, and the trip points of the comparators alone at VDD +-15 mV
+       (see below).
    * - Input noise (``input_noise``)
      - An estimate from ``.noise`` at P4 (I) and P0 (Q), from 500 Hz to 1 GHz, divided by the gain at 500 Hz.
        The larger of the two is used.
+   * - Comparator noise (``comparator_noise``)
+     - An estimate from ``.noise`` of the comparator alone at the operating point of its integration phase,
+       integrated over its own integration time (see below). The largest of the comparators is used.
 
 Noise is the one figure taken with the sparse solver, because KLU breaks ``.noise``. The circuit is loaded
 again for it with the nodesets of the trimmed operating point, and the comparators are in reset (clock low).
 The bench fails if any device shows a negative or unfinished noise density, if the projection loads make no
 noise, or if the noise run's gain differs from the operating points' by more than 5%.
 
-The comparators' own noise is a clocked effect that ``.noise`` cannot see, so ``comparator_noise`` stays at
-zero. The supply figure covers the node levels alone: the comparators' trip points are not bisected again at
-the moved supply.
+Comparators alone
+-----------------
+
+The comparator's noise and its trip point at a moved supply are taken from the comparators alone, after the
+converter's own analyses and in the same ngspice session. Each comparator is driven as in the core: the
+clock comes from the 8 MHz source through 500 Ohm, a clkbuf_2 and a clkbuf_8 on the comparator's own supply
+and 30 fF of star wire, and each input sits behind 80 kOhm and 150 fF (the projection load, the extracted
+node and its wire) at the common mode that the core gives its node. The nodes with equal unit counts share
+one common mode (P0 and P4, P1, P3, P5 and P7, P2 and P6), so one comparator stands for each of the three
+classes, and the bench fails if the members of a class sit more than 1 mV apart. The common modes come from
+the core's operating points at VDD +-50 mV, interpolated to the supply of each run.
+
+Comparator noise (an estimate)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice has no periodic noise analysis, so the comparator's noise is an estimate. In the integration phase the
+input pair discharges its drain nodes (midn, midp) with a current set by the input, and regeneration starts
+when either cross-coupled NMOS of the latch reaches its threshold. The integration time T_int is taken from
+a transient of one decision at zero input: from the comparator's clock crossing VDD/2 to the first moment at
+which V_gs - V_th of either latch NMOS crosses zero, with V_th read from the device in the same run.
+
+``.noise`` then runs on the comparator with the clock held high, its inputs at the node's common mode, the
+pair's drains held at VDD less half the latch threshold (the middle of their fall in that phase) and the
+latch outputs held at VDD. The output is the difference of the drain currents, and G is its gain from the
+differential input at 500 Hz. An integrator of length T_int weights a density by sinc^2, whose noise
+bandwidth is 1/(2 T_int) for white noise, so the input-referred noise at the node is
+
+    v_n^2 = integral from 500 Hz of (S_out(f) / G^2) sinc^2(f T_int) df
+
+with sinc(x) = sin(pi x) / (pi x). The sweep runs to 100 GHz (about 100 / T_int), and the white tail above it
+is added in closed form. Noise below 500 Hz is left out, as for the input noise.
+
+The estimate leaves out:
+
+- the latch's own noise in regeneration, the reset switches' noise and the kT/C noise left on the drain nodes
+  at the end of reset;
+- the change of the pair's gm and current over the integration phase, which is taken at one point;
+- the folding of the clocked system's noise, beyond the sinc^2 of one integration.
+
+Supply term
+~~~~~~~~~~~
+
+The supply term of comparator k is the shift of its effective trip point per supply volt,
+
+    s_k = dt_k/dV - dP_k/dV
+
+where dP_k/dV is the node's own shift, from the node levels at VDD +-50 mV, and dt_k/dV is the shift of the
+comparator's trip point, from the comparators alone at VDD - 15 mV and VDD + 15 mV (half the specification's
+30 mV ripple either way). A node that rises with the supply meets its trip point earlier, as a trip point that
+falls would, so the node part enters with a minus sign. Each supply has its own comparators and clock
+buffers, the input common mode follows the node's, and one bisection finds every trip point at once: 14
+halvings of +-2 mV on runs of one decision from latches held high, read 8 ns after the clock edge, with
+trtol = 1 and reltol = 1e-4. Each trip point is known to 0.24 uV, so dt_k/dV to 8 uV/V.
+
+The predicted ripple shift is the worst shift of the 16 boundaries at 150 mV when the supply steps by
++-15 mV,
+
+    dphi_k = asin((t_k + s_k dV - o_k) / (A R_k)) - asin((t_k - o_k) / (A R_k))
+
+with o_k the node's offset at the trimmed codes, A the amplitude and R_k the projection's size. The bench
+prints it whole and with the node part and the trip part alone. It is a static figure: the ripple bench's
+edges, which move the flips through the regeneration and the node settling, are not in it.
 
 Results
 -------

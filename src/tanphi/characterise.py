@@ -42,7 +42,7 @@ COMPARATOR_SUPPLIES = {"nominal": 0.0, "low": -model.RIPPLE_V, "high": model.RIP
 NODE_RESISTANCE = 80e3  # the projection load
 NODE_CAPACITANCE = 150e-15  # the array's extracted node and the wire to the comparator row
 # Trip points lie within 0.3 mV of zero. 14 halvings of +-2 mV leave 0.24 uV, so the trip shift over the
-# 30 mV between the two supplies is resolved to 16 uV/V.
+# 30 mV between the two supplies is resolved to 8 uV/V.
 TRIP_SPAN = 2e-3  # V at the node
 TRIP_HALVINGS = 14
 # The sweep runs to about 100 / T_int, and the white tail above it is added in closed form (0.2% of the power).
@@ -552,9 +552,13 @@ class ModelBench(DacBench):
                                       f"{COMPARATOR_NOISE_START:g} {COMPARATOR_NOISE_STOP:g} 1")
             self.comparator_cpu += cpu
             self.session.command(f"setplot {self.spectrum_plot()}")
-            values = self.session.vectors(["frequency", "onoise_spectrum", "inoise_spectrum"])
+            values = self.session.vectors([name for name in self.session.names()
+                                           if name == "frequency" or name.startswith(("onoise", "inoise"))])
             if len(values["frequency"]) < decades * COMPARATOR_NOISE_POINTS:
                 raise SimulationError(f"comparator .noise gave {len(values['frequency'])} points")
+            for name, density in values.items():
+                if name.startswith("onoise") and not (np.all(np.isfinite(density)) and np.all(density >= 0)):
+                    raise MeasurementError(f"comparator noise of {name} is negative or not finite")
             if not (values["inoise_spectrum"][0] > 0):
                 raise MeasurementError(f"comparator {k}: no input-referred noise at {COMPARATOR_NOISE_START:g} Hz")
             gain = float(values["onoise_spectrum"][0] / values["inoise_spectrum"][0])
