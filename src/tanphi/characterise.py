@@ -372,8 +372,6 @@ def supply_levels(converter, step=SUPPLY_STEP):
 
 
 class ModelBench(DacBench):
-    comparator_cpu = 0.0
-
     def __init__(self, folder, root):
         super().__init__(folder, root)
         self.amplitude = BOUNDARY_AMPLITUDE
@@ -492,9 +490,8 @@ class ModelBench(DacBench):
         names = ["time"] + [f"q_{unit}" for unit in units]
         if integration:
             names += ["clk_nominal"] + [name for wave in self.latch_waves.values() for name in wave]
-        cpu, text = self.session.run(f"tran {STATIC_STEP:.6g} {STATIC_EDGE + STATIC_READ:.6g} 0 {STATIC_STEP_CAP:.6g}")
+        _, text = self.session.run(f"tran {STATIC_STEP:.6g} {STATIC_EDGE + STATIC_READ:.6g} 0 {STATIC_STEP_CAP:.6g}")
         self.fallbacks += "transient op" in text.lower()
-        self.comparator_cpu += cpu
         values = self.session.vectors(names)
         supplies = np.repeat([self.vdd + offset for offset in COMPARATOR_SUPPLIES.values()], classes)
         starts = np.array([values[f"q_{unit}"][0] for unit in units])
@@ -548,9 +545,8 @@ class ModelBench(DacBench):
         decades = math.log10(COMPARATOR_NOISE_STOP / COMPARATOR_NOISE_START)
         found = []
         for k, integration in enumerate(integrations):
-            cpu, _ = self.session.run(f"noise v(out_{k}) vd_{k} dec {COMPARATOR_NOISE_POINTS} "
-                                      f"{COMPARATOR_NOISE_START:g} {COMPARATOR_NOISE_STOP:g} 1")
-            self.comparator_cpu += cpu
+            self.session.run(f"noise v(out_{k}) vd_{k} dec {COMPARATOR_NOISE_POINTS} "
+                             f"{COMPARATOR_NOISE_START:g} {COMPARATOR_NOISE_STOP:g} 1")
             self.session.command(f"setplot {self.spectrum_plot()}")
             values = self.session.vectors([name for name in self.session.names()
                                            if name == "frequency" or name.startswith(("onoise", "inoise"))])
