@@ -48,8 +48,8 @@ the other blocks from their schematics, and fills every parameter in that one se
      - An estimate from ``.noise`` of the comparator alone at the operating point of its integration phase,
        integrated over its own integration time (see below). The largest of the comparators is used.
 
-Noise is the one figure taken with the sparse solver, because KLU breaks ``.noise``. The circuit is loaded
-again for it with the nodesets of the trimmed operating point, and the comparators are in reset (clock low).
+The input noise is taken with the sparse solver, because KLU breaks ``.noise``. The circuit is loaded again
+for it with the nodesets of the trimmed operating point, and the comparators are in reset (clock low).
 The bench fails if any device shows a negative or unfinished noise density, if the projection loads make no
 noise, or if the noise run's gain differs from the operating points' by more than 5%.
 
@@ -74,8 +74,8 @@ when either cross-coupled NMOS of the latch reaches its threshold. The integrati
 a transient of one decision at zero input: from the comparator's clock crossing VDD/2 to the first moment at
 which V_gs - V_th of either latch NMOS crosses zero, with V_th read from the device in the same run.
 
-``.noise`` then runs on the comparator with the clock held high, its inputs at the node's common mode, the
-pair's drains held at VDD less half the latch threshold (the middle of their fall in that phase) and the
+``.noise`` then runs on the comparator with the clock held high, its inputs driven from ideal sources at the
+node's common mode (the projection loads' noise is in the input noise already), the pair's drains held at VDD less half the latch threshold (the middle of their fall in that phase) and the
 latch outputs held at VDD. The output is the difference of the drain currents, and G is its gain from the
 differential input at 500 Hz. An integrator of length T_int weights a density by sinc^2, whose noise
 bandwidth is 1/(2 T_int) for white noise, so the input-referred noise at the node is
@@ -83,7 +83,8 @@ bandwidth is 1/(2 T_int) for white noise, so the input-referred noise at the nod
     v_n^2 = integral from 500 Hz of (S_out(f) / G^2) sinc^2(f T_int) df
 
 with sinc(x) = sin(pi x) / (pi x). The sweep runs to 100 GHz (about 100 / T_int), and the white tail above it
-is added in closed form. Noise below 500 Hz is left out, as for the input noise.
+is added in closed form. Noise below 500 Hz is left out, as for the input noise. The bench prints each
+class's noise and integration time, and ``comparator_noise_uv`` and ``integration_ps`` for the noisiest.
 
 The estimate leaves out:
 
@@ -113,14 +114,17 @@ The predicted ripple shift is the worst shift of the 16 boundaries at 150 mV whe
     dphi_k = asin((t_k + s_k dV - o_k) / (A R_k)) - asin((t_k - o_k) / (A R_k))
 
 with o_k the node's offset at the trimmed codes, A the amplitude and R_k the projection's size. The bench
-prints it whole and with the node part and the trip part alone. It is a static figure: the ripple bench's
+prints it whole and with the node part and the trip part alone (``ripple_shift_deg``,
+``ripple_shift_node_deg``, ``ripple_shift_trip_deg``), and each comparator's trip shift
+(``trip_shift_pK_mv_per_v``). It is a static figure: the ripple bench's
 edges, which move the flips through the regeneration and the node settling, are not in it.
 
 Results
 -------
 
-Figures from ``signoff sim signoff/tanphi.toml model --corner CORNER``, nominal (no mismatch sample), model
-fed by the extracted array and schematic blocks. The CI run of commit a9fe081 gave the same figures.
+Figures from ``signoff sim signoff/tanphi.toml model --corner CORNER`` at commit 9090b6f, nominal (no mismatch
+sample), model fed by the extracted array and schematic blocks. The comparator rows come from the comparators
+alone, on their schematic. The runs shared the machine with other work, so CPU times vary by about 50%.
 
 .. list-table::
    :header-rows: 1
@@ -130,17 +134,17 @@ fed by the extracted array and schematic blocks. The CI run of commit a9fe081 ga
      - ss_cold
      - ff_hot
    * - Phase ENOB, worst of 150, 250 and 400 mV (model)
-     - 3.996 bit
-     - 3.997 bit
-     - 3.995 bit
+     - 3.9959 bit
+     - 3.9964 bit
+     - 3.9961 bit
    * - Worst boundary error at 150 mV (model)
-     - 0.67 deg
-     - 0.65 deg
      - 0.68 deg
+     - 0.65 deg
+     - 0.67 deg
    * - Worst trip point
-     - 0.30 mV
-     - 0.30 mV
-     - 0.31 mV
+     - 0.29 mV
+     - 0.29 mV
+     - 0.48 mV
    * - Input noise, estimate
      - 551 uV rms
      - 495 uV rms
@@ -149,24 +153,62 @@ fed by the extracted array and schematic blocks. The CI run of commit a9fe081 ga
      - 5.5%
      - 5.7%
      - 5.4%
+   * - Comparator noise at the node, estimate (P0 and P4, P1, P2)
+     - 368, 364, 362 uV rms
+     - 302, 298, 296 uV rms
+     - 448, 443, 441 uV rms
+   * - Integration time (P0 and P4, P1, P2)
+     - 687, 795, 833 ps
+     - 915, 1078, 1142 ps
+     - 564, 654, 685 ps
    * - Worst projection angle error
      - 0.12 deg
      - 0.12 deg
      - 0.12 deg
-   * - Worst supply sensitivity at a node
-     - 0.05 mV/V
-     - 0.17 mV/V
-     - 0.04 mV/V
+   * - Worst node shift with the supply
+     - 0.054 mV/V
+     - 0.172 mV/V
+     - 0.038 mV/V
+   * - Trip shift of the comparators alone (P0 and P4, P1, P2)
+     - +0.024, +0.033, +0.033 mV/V
+     - +0.033, +0.033, +0.033 mV/V
+     - -0.024, +0.008, +0.024 mV/V
+   * - Worst supply term
+     - 0.062 mV/V
+     - 0.157 mV/V
+     - 0.050 mV/V
+   * - Boundary shift for a 15 mV supply step at 150 mV, whole (node part, trip part)
+     - 0.00023 deg (0.00021, 0.00013)
+     - 0.00059 deg (0.00067, 0.00013)
+     - 0.00019 deg (0.00015, 0.00009)
+   * - CPU time of the comparators alone
+     - 16 s
+     - 14 s
+     - 25 s
    * - CPU time of the bench
-     - 323 s
-     - 264 s
-     - 206 s
+     - 164 s
+     - 187 s
+     - 212 s
 
-The tt figures come from the run with the final +-45 deg trip search, and the first tt run with the
-+-12 deg search gave the same ENOB to 0.001 bit. CPU times are from runs that shared the machine with other
-work. With the planted transconductor fault (``tests/cases/gm_folding_resistor.patch``) the same runs give an
-input offset of 65.9, 57.5 and 77.2 mV on I and Q, trim codes at 31, and a phase ENOB of 2.91, 3.24 and
-2.53 bit at tt, ss_cold and ff_hot. The fault is now judged on the transconductor alone, by the row
+Against the CI run of commit 35dfddd, which had neither comparator term, the worst ENOB fell by 0.0004,
+0.0002 and 0.0001 bit at tt, ss_cold and ff_hot. ``supply_max_mv_per_v`` now holds the whole supply term, and
+its node part alone (``node_shift_max_mv_per_v``) equals the old figure. Every other figure that both runs
+print is the same. The comparator
+noise is about 0.1 deg rms at 150 mV (0.095, 0.078 and 0.115 deg), against 0.19 to 0.23 deg of input noise.
+The supply term stays under 0.16 mV/V. The trip shift of the comparators alone is one to four steps of its
+8 uV/V resolution, of either sign at ff_hot, so it says only that the trip point moves by about 1 uV or less
+for 15 mV of supply.
+
+The ripple bench of the same CI run measured a boundary shift at a held supply level of +-15 mV
+(``ripple.shift_level_deg``) of 0.023 deg at every corner and pair, which is the resolution of its bisection,
+and a shift with the ripple's edges (``ripple.shift_deg``) of 0.025 to 0.35 deg at tt, 0.025 to 0.075 deg at
+ss_cold and 0.26 to 0.40 deg at ff_hot. The model's static prediction of 0.0002 to 0.0006 deg lies under the
+first, as it should, and covers none of the second, which comes from the edges' passage through the
+regeneration and the node settling.
+
+With the planted transconductor fault (``tests/cases/gm_folding_resistor.patch``) the runs of the bench
+before its comparator terms gave an input offset of 65.9, 57.5 and 77.2 mV on I and Q, trim codes at 31, and
+a phase ENOB of 2.91, 3.24 and 2.53 bit at tt, ss_cold and ff_hot. The fault is now judged on the transconductor alone, by the row
 ``gm_offset`` of the gm bench (65.6, 57.2 and 76.9 mV against 1 mV), which takes seconds where the model bench
 took minutes at every corner.
 
@@ -182,4 +224,5 @@ Use in a converter session
 present trim codes: five operating points give the gains, weights and offsets, and the session's own trip
 points are used. With the codes given, the DAC steps cancel out of every node level, so the model's typical
 steps stand in for the step table. ``model.boundary_error(parameters, 0.15, codes)`` then gives the model's
-worst boundary error for that session.
+worst boundary error for that session. Those parameters carry no comparator noise and no supply term, which
+only the model bench measures.
