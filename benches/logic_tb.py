@@ -6,15 +6,20 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge
 
-from tanphi import model, phase
+from tanphi import model, phase, trim
 
 PERIOD_NS = 125
+CLOCK_HZ = 8e6
 HOLD_CYCLES = 2048
-WINDOW_CYCLES = 16 + 2048
-CAL_CYCLES = HOLD_CYCLES + 6 * WINDOW_CYCLES
+SETTLE_CYCLES = 16
+COARSE_PERIODS, FINE_PERIODS = 248, 496
+LIMIT_CYCLES = HOLD_CYCLES + 3 * (SETTLE_CYCLES + 2304) + 3 * (SETTLE_CYCLES + 4352)
 AMPLITUDE = 0.15
-# A calibrated path lies within half a step of zero, plus the count error of 2048 samples of a tone that is no
-# whole number of periods (0.4 mV) and noise (0.2 mV)
+LIMIT_3MS = 24000  # cycles; an unfinished calibration reports one more
+# The slowest tone that the datasheet allows
+SLOWEST_RATIO = model.TONE_RATIO - trim.TOLERANCE_HZ / CLOCK_HZ
+# A calibrated path lies within half a step of zero, plus the count error of whole tone periods (0.4 mV) and
+# noise (0.2 mV)
 COUNT_ALLOWANCE = 0.6e-3
 STUCK_CYCLES = 80  # 10 us after reset
 # Injected I and Q offsets, both signs, beyond and inside the step
@@ -48,11 +53,31 @@ async def start(dut, cycles=4):
     dut.rst_n.value = 1
 
 
+def nominal_cycles(ratio=model.TONE_RATIO):
+    """Cycles from reset to cal_done on a tone, each window opened on its first sign change."""
+    periods = 3 * (COARSE_PERIODS + FINE_PERIODS)
+    return HOLD_CYCLES + 6 * SETTLE_CYCLES + periods / ratio
+
+
+# Each window waits up to a tone period for its first sign change and ends on a whole sample
+CYCLES_SPREAD = 6 * 10
+
+
+class NoTone:
+    """The words of a converter with no calibration tone: both sign bits held."""
+
+    def __init__(self, word):
+        self.value = word
+
+    def word(self, codes):
+        return self.value
+
+
 def codes_of(dut):
     return int(dut.trim_i.value), int(dut.trim_q.value)
 
 
-async def calibrate(dut, tone, stuck=None, limit=CAL_CYCLES + 100, trace=None):
+async def calibrate(dut, tone, stuck=None, limit=LIMIT_CYCLES + 100, trace=None):
     """Drive the tone's words on every rising edge until cal_done. Returns the cycles since reset and the codes.
 
     With stuck = (d0, d4), those two bits are held for the first STUCK_CYCLES, as a bias that has not started
@@ -114,9 +139,9 @@ async def calibration_against_the_model(dut):
         tone = model.Tone(parameters, AMPLITUDE, start_deg=40.0 * number, injected=injected, seed=number)
         cycles, codes = await calibrate(dut, tone)
         checks += 3
-        if cycles is None or abs(cycles - CAL_CYCLES) > 1:
+        if cycles is None or abs(cycles - nominal_cycles()) > CYCLES_SPREAD:
             failed += 1
-            dut._log.error(f"case {injected}: cal_done after {cycles} cycles, not {CAL_CYCLES}")
+            dut._log.error(f"case {injected}: cal_done after {cycles} cycles, not {nominal_cycles():.0f}")
             continue
         misses, residuals = judge(parameters, injected, codes)
         failed += misses
@@ -139,6 +164,16 @@ async def sign_comparators_stuck_after_reset(dut):
         if results[stuck] != results[None]:
             failed += 1
             dut._log.error(f"d0, d4 stuck at {stuck} for 10 us: codes {results[stuck]}, not {results[None]}")
+
+    # NO TONE
+    # With no sign change every window ends on its cycle limit, and the search still finishes.
+    for word in (0x00, 0x11, 0x01, 0x10):
+        await start(dut)
+        cycles, codes = await calibrate(dut, NoTone(word))
+        checks += 1
+        if cycles is None or abs(cycles - LIMIT_CYCLES) > 1:
+            failed += 1
+            dut._log.error(f"no tone, word {word:02x}: cal_done after {cycles} cycles, not {LIMIT_CYCLES}")
     record("stuck", checks, failed)
 
 
@@ -149,7 +184,7 @@ async def reset_in_the_middle_of_calibration(dut):
     injected = (-0.0077, 0.0071)
     await start(dut)
     tone = model.Tone(parameters, AMPLITUDE, injected=injected, seed=5)
-    for _ in range(HOLD_CYCLES + 2 * WINDOW_CYCLES + 500):
+    for _ in range(HOLD_CYCLES + 2 * (SETTLE_CYCLES + 2048) + 500):
         await RisingEdge(dut.clk)
         dut.d.value = tone.word(codes_of(dut))
     await FallingEdge(dut.clk)
@@ -160,7 +195,7 @@ async def reset_in_the_middle_of_calibration(dut):
     await FallingEdge(dut.clk)
     dut.rst_n.value = 1
     cycles, codes = await calibrate(dut, tone)
-    failed += cycles is None or abs(cycles - CAL_CYCLES) > 1
+    failed += cycles is None or abs(cycles - nominal_cycles()) > CYCLES_SPREAD
     if cycles is not None:
         failed += judge(parameters, injected, codes)[0]
     record("reset", 5, failed)
@@ -172,11 +207,12 @@ async def calibration_time_on_the_tone(dut):
     parameters = bench_parameters()
     await start(dut)
     trace = []
-    cycles, _ = await calibrate(dut, model.Tone(parameters, AMPLITUDE, injected=(0.02, 0.02), seed=3), trace=trace)
-    failed = cycles is None
+    tone = model.Tone(parameters, AMPLITUDE, ratio=SLOWEST_RATIO, injected=(0.02, 0.02), seed=3)
+    cycles, _ = await calibrate(dut, tone, limit=LIMIT_3MS, trace=trace)
+    failed = cycles is None or abs(cycles - nominal_cycles(SLOWEST_RATIO)) > CYCLES_SPREAD
     # Trim codes against time, for the datasheet
     folder = Path(os.environ.get("LOGIC_OUT", "."))
     lines = ["cycle trim_i trim_q"] + [" ".join(str(value) for value in entry) for entry in trace + [(cycles, *trace[-1][1:])]]
     (folder / "calibration_trace.txt").write_text("\n".join(lines) + "\n")
-    time_ms = (cycles or CAL_CYCLES + 100) * PERIOD_NS * 1e-6
+    time_ms = (cycles or LIMIT_3MS + 1) * PERIOD_NS * 1e-6
     record("time", 1, int(failed), cal_time_ms=time_ms)

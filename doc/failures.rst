@@ -203,6 +203,22 @@ Trim bench and calibration tone
   (14432 cycles), whatever the number of instances, so 420 cases took 250 s. Fix: 252 cases (three start
   phases, own offsets only at +-3 sigma), about 130 s, and the words of all parts are made in one numpy call
   a cycle.
+- **Count worth more at 400 mV.** Near zero a count of 2048 samples is worth A pi / 4096 of offset, 0.61 mV at
+  400 mV against 0.23 mV at 150 mV. The trim bench ran 150 mV alone, and the same cases at 400 mV left up to
+  2.26 mV with the fixed windows (Design review, review of the signed-off converter, SR1). Fix: windows of whole tone periods, opened and closed on a rising edge of each path's own sign bit,
+  248 periods for bits 4 to 2 and 496 for bit 1, bit 0 and the neighbour.
+- **Comb of 23/190 at 400 mV.** A first sweep of the new windows over +-500 Hz in 20 Hz steps at 400 mV (model
+  with the logic in Verilator, the tt DAC table of the CI run of commit 35dfddd, seven cases a tone) left 1.0 to 1.6 mV on most tones, but
+  4.83 mV at +20 Hz, 3.11 mV at -240 Hz and 2.17 mV at +120 Hz. 23/190 of the clock lies 21 Hz above the
+  tone and 19/157 lies 245 Hz below it. Near such a fraction the sampled phases form a comb that hardly moves
+  within a window, so the count steps by whole teeth (about 13 mV apart at 400 mV for 190 teeth) and neither
+  longer windows nor whole periods help. A sweep of +-10 Hz in 1 Hz steps still left 3.11 mV at +9 Hz. Fix:
+  the datasheet holds the tone to +-5 Hz of 0.12105 of the clock, which a tone made from the clock's crystal
+  meets, and the trim bench sweeps that tolerance in 1 Hz steps at 150, 250 and 400 mV.
+- **No top handle without public signals.** The cocotb runner makes every signal of the 651 calibration
+  instances public, which doubled the Verilator build's CPU. Turned off with ``--no-public-flat-rw``, cocotb
+  found no root handle and the test did not start. Fix: ``--no-public-flat-rw --public-depth 1``, which keeps
+  the top ports visible.
 
 Logic flow
 ----------

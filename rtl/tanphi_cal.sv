@@ -2,9 +2,12 @@
 `timescale 1ns / 1ps
 
 module tanphi_cal #(
-  parameter int HOLD_CYCLES   = 2048,  // bias start-up and the end of a 1 ms supply ramp
-  parameter int SETTLE_CYCLES = 16,    // DAC and gate lines after a code change
-  parameter int COUNT_SAMPLES = 2048
+  parameter int HOLD_CYCLES    = 2048,  // bias start-up and the end of a 1 ms supply ramp
+  parameter int SETTLE_CYCLES  = 16,    // DAC and gate lines after a code change
+  parameter int COARSE_PERIODS = 248,   // tone periods a window for bits 4 to 2, about 2048 cycles
+  parameter int FINE_PERIODS   = 496,   // for bits 1 and 0 and the neighbour, about 4096 cycles
+  parameter int COARSE_LIMIT   = 2304,  // cycles, a window that sees too few sign changes ends here
+  parameter int FINE_LIMIT     = 4352
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -15,34 +18,62 @@ module tanphi_cal #(
   output logic       cal_done
 );
 
-  localparam int COUNT_BITS = $clog2(COUNT_SAMPLES + 1);
-  localparam int TIMER_BITS = $clog2(HOLD_CYCLES > COUNT_SAMPLES ? HOLD_CYCLES : COUNT_SAMPLES);
-  localparam logic [COUNT_BITS-1:0] HALF = COUNT_BITS'(COUNT_SAMPLES / 2);
+  localparam int LONGEST      = HOLD_CYCLES > FINE_LIMIT ? HOLD_CYCLES : FINE_LIMIT;
+  localparam int TIMER_BITS   = $clog2(LONGEST);
+  localparam int COUNT_BITS   = $clog2(FINE_LIMIT + 1) + 1;
+  localparam int PERIOD_BITS  = $clog2(FINE_PERIODS + 1);
+  localparam int FIRST_FINE   = 3;  // window of bit 1
 
   typedef enum logic [1:0] {HOLD, SETTLE, COUNT, DONE} state_t;
+  typedef enum logic [1:0] {ARMED, COUNTING, FINISHED} path_t;
 
-  state_t                state;
-  logic [TIMER_BITS-1:0] timer;
-  logic [2:0]            window;                 // 0 to 4 decide bits 4 to 0, 5 picks the nearer code
-  logic [4:0]            code_i, code_q;         // bits decided so far
-  logic [4:0]            probe_i, probe_q;       // codes on the DACs
-  logic [COUNT_BITS-1:0] left, top;              // samples with d4 set, with d0 set
-  logic [COUNT_BITS-1:0] distance_i, distance_q; // distance from half at the fifth window's code
-  logic                  kept_i, kept_q;         // bit 0 kept in the fifth window
+  state_t                 state;
+  logic [TIMER_BITS-1:0]  timer;
+  logic [2:0]             window;                 // 0 to 4 decide bits 4 to 0, 5 picks the nearer code
+  logic [4:0]             code_i, code_q;         // bits decided so far
+  logic [4:0]             probe_i, probe_q;       // codes on the DACs
+  logic                   last_i, last_q;         // previous d4 and d0
+  path_t                  path_i, path_q;
+  logic [PERIOD_BITS-1:0] periods_i, periods_q;   // rising sign changes since the window opened
+  logic [COUNT_BITS-1:0]  total_i, total_q;       // samples in the window
+  logic [COUNT_BITS-1:0]  left, top;              // of which d4 set, d0 set
+  logic [COUNT_BITS-1:0]  distance_i, distance_q; // |2 count - total| at the fifth window's code
+  logic                   kept_i, kept_q;         // bit 0 kept in the fifth window
+
+  // WINDOW LENGTH
+  logic                   fine;
+  logic [PERIOD_BITS-1:0] periods;
+  logic [TIMER_BITS-1:0]  limit;
+
+  assign fine    = window >= 3'(FIRST_FINE);
+  assign periods = fine ? PERIOD_BITS'(FINE_PERIODS) : PERIOD_BITS'(COARSE_PERIODS);
+  assign limit   = fine ? TIMER_BITS'(FINE_LIMIT - 1) : TIMER_BITS'(COARSE_LIMIT - 1);
+
+  // SIGN CHANGES
+  // A window opens on a rising edge of the path's own sign bit and closes on the edge that ends its last whole
+  // period, so the count holds no part of a period and does not depend on where the tone starts.
+  logic rise_i, rise_q, close_i, close_q, end_of_window;
+
+  assign rise_i        = d4 && !last_i;
+  assign rise_q        = d0 && !last_q;
+  assign close_i       = path_i == COUNTING && rise_i && periods_i == periods - 1'b1;
+  assign close_q       = path_q == COUNTING && rise_q && periods_q == periods - 1'b1;
+  assign end_of_window = timer == limit
+                         || ((path_i == FINISHED || close_i) && (path_q == FINISHED || close_q));
 
   // WINDOW RESULT
-  // The counts include the sample of the window's last cycle. A path reads high when more samples lie right
-  // of zero (I) or above it (Q), and a higher code raises its path, so a high reading clears the trial bit.
-  logic [COUNT_BITS-1:0] left_end, top_end, apart_i, apart_q;
+  // A path reads high when more of its samples lie right of zero (I) or above it (Q), and a higher code raises
+  // its path, so a high reading clears the trial bit. A window that ends on the limit is judged on what it saw.
+  logic [COUNT_BITS-1:0] twice_i, twice_q, apart_i, apart_q;
   logic                  keep_i, keep_q;
   logic [4:0]            bit_mask, next_i, next_q;
 
-  assign left_end = left + COUNT_BITS'(d4);
-  assign top_end  = top + COUNT_BITS'(d0);
-  assign apart_i  = left_end > HALF ? left_end - HALF : HALF - left_end;
-  assign apart_q  = top_end > HALF ? top_end - HALF : HALF - top_end;
-  assign keep_i   = !(left_end < HALF);
-  assign keep_q   = !(top_end > HALF);
+  assign twice_i  = left << 1;
+  assign twice_q  = top << 1;
+  assign apart_i  = twice_i > total_i ? twice_i - total_i : total_i - twice_i;
+  assign apart_q  = twice_q > total_q ? twice_q - total_q : total_q - twice_q;
+  assign keep_i   = !(twice_i < total_i);
+  assign keep_q   = !(twice_q > total_q);
   assign bit_mask = 5'b10000 >> window;
   assign next_i   = keep_i ? probe_i : code_i;
   assign next_q   = keep_q ? probe_q : code_q;
@@ -59,6 +90,69 @@ module tanphi_cal #(
     return sixth <= fifth ? code : code + 5'd1;
   endfunction
 
+  // SAMPLE COUNTERS
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      last_i    <= 1'b0;
+      last_q    <= 1'b0;
+      path_i    <= ARMED;
+      path_q    <= ARMED;
+      periods_i <= '0;
+      periods_q <= '0;
+      total_i   <= '0;
+      total_q   <= '0;
+      left      <= '0;
+      top       <= '0;
+    end else begin
+      last_i <= d4;
+      last_q <= d0;
+
+      if (state != COUNT || end_of_window) begin
+        path_i    <= ARMED;
+        path_q    <= ARMED;
+        periods_i <= '0;
+        periods_q <= '0;
+        if (state == SETTLE) begin
+          total_i <= '0;
+          total_q <= '0;
+          left    <= '0;
+          top     <= '0;
+        end
+      end else begin
+        case (path_i)
+          ARMED: if (rise_i) begin
+            path_i  <= COUNTING;
+            total_i <= COUNT_BITS'(1);
+            left    <= COUNT_BITS'(1);
+          end
+          COUNTING: if (close_i) path_i <= FINISHED;
+                    else begin
+                      periods_i <= periods_i + PERIOD_BITS'(rise_i);
+                      total_i   <= total_i + 1'b1;
+                      left      <= left + COUNT_BITS'(d4);
+                    end
+          default: ;
+        endcase
+
+        case (path_q)
+          ARMED: if (rise_q) begin
+            path_q  <= COUNTING;
+            total_q <= COUNT_BITS'(1);
+            top     <= COUNT_BITS'(1);
+          end
+          COUNTING: if (close_q) path_q <= FINISHED;
+                    else begin
+                      periods_q <= periods_q + PERIOD_BITS'(rise_q);
+                      total_q   <= total_q + 1'b1;
+                      top       <= top + COUNT_BITS'(d0);
+                    end
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  // SEARCH
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state      <= HOLD;
@@ -68,8 +162,6 @@ module tanphi_cal #(
       code_q     <= '0;
       probe_i    <= 5'b10000;
       probe_q    <= 5'b10000;
-      left       <= '0;
-      top        <= '0;
       distance_i <= '0;
       distance_q <= '0;
       kept_i     <= 1'b0;
@@ -89,18 +181,14 @@ module tanphi_cal #(
           if (timer == TIMER_BITS'(SETTLE_CYCLES - 1)) begin
             state <= COUNT;
             timer <= '0;
-            left  <= '0;
-            top   <= '0;
           end
         end
 
         COUNT: begin
           timer <= timer + 1'b1;
-          left  <= left_end;
-          top   <= top_end;
-          if (timer == TIMER_BITS'(COUNT_SAMPLES - 1)) begin
-            timer <= '0;
-            state <= SETTLE;
+          if (end_of_window) begin
+            timer  <= '0;
+            state  <= SETTLE;
             window <= window + 1'b1;
             if (window < 3'd4) begin
               code_i  <= next_i;

@@ -88,6 +88,20 @@ def test_cases_cover_both_signs_and_three_sigma():
         trim.cases(0.0)
 
 
+def test_cases_sweep_the_tolerance_at_every_amplitude():
+    found = trim.cases()
+    centre = model.TONE_RATIO * 8e6
+    for amplitude in (0.15, 0.25, 0.4):
+        tones = sorted({item.tone_hz for item in found if item.amplitude == amplitude})
+        swept = [tone for tone in tones if abs(tone - centre) <= trim.TOLERANCE_HZ + 1e-6]
+        assert swept[0] == pytest.approx(centre - trim.TOLERANCE_HZ)
+        assert swept[-1] == pytest.approx(centre + trim.TOLERANCE_HZ)
+        assert np.allclose(np.diff(swept), trim.SWEEP_STEP_HZ)
+    # The locked 150 mV set comes first, unchanged
+    assert [item.amplitude for item in found[:252]] == [0.15] * 252
+    assert {item.tone_hz for item in found[:252]} == set(trim.TONES_HZ)
+
+
 # ---- WORD STREAM ----------------------------------------------------------------------------------------
 
 def test_words_match_the_model_tone():
@@ -169,6 +183,41 @@ def test_a_comb_tone_reads_a_large_count_error():
     # Eight phases of one-eighth of the clock: a count that jumps by 256 samples
     assert comb[0] > 100 and spread[0] < 5
     assert comb[1] > 10 * spread[1]
+
+
+def test_whole_periods_read_zero_offset_and_a_known_offset():
+    starts = [3.7, 127.1, 248.9]
+    left, total = tone_scan.period_counts(0.12105, [0.0, 0.004], starts, periods=248, amplitude=0.15)
+    # Half of every window lies left of zero at no offset; +4 mV leaves fewer samples left of zero
+    assert np.all(np.abs(2 * left[:, 0] - total[:, 0]) <= 2)
+    assert np.all(left[:, 1] < left[:, 0])
+    assert np.all(np.abs(total - 248 / 0.12105) <= 2)
+    assert tone_scan.period_error(left, total, [0.0, 0.004], amplitude=0.15) < 0.4e-3
+
+
+def test_whole_periods_do_not_depend_on_the_start():
+    # 2048 samples of this tone are 266.85 periods, so a fixed window of them reads the start phase
+    offsets = np.linspace(-0.003, 0.003, 13)
+    starts = np.linspace(0.0, 350.0, 36)
+    fixed = tone_scan.count_error(tone_scan.left_counts(0.1303, offsets, starts), offsets)[1]
+    left, total = tone_scan.period_counts(0.1303, offsets, starts, periods=248)
+    assert tone_scan.period_error(left, total, offsets) < 0.6 * fixed
+
+
+def test_a_comb_tone_still_reads_a_large_error_in_whole_periods():
+    offsets = np.linspace(-0.003, 0.003, 25)
+    left, total = tone_scan.period_counts(23 / 190, offsets, [89.0], amplitude=0.4)
+    spread = tone_scan.period_counts(0.12105, offsets, [89.0], amplitude=0.4)
+    assert tone_scan.period_error(left, total, offsets, 0.4) > 3 * tone_scan.period_error(*spread, offsets, 0.4)
+
+
+def test_bad_period_windows_fail():
+    with pytest.raises(MeasurementError):
+        tone_scan.period_counts(0.12105, [0.2], [0.0], amplitude=0.15)
+    with pytest.raises(MeasurementError):
+        tone_scan.period_error(np.array([[5]]), np.array([[4]]), [0.0])
+    with pytest.raises(MeasurementError):
+        tone_scan.period_counts(0.0, [0.0], [0.0])
 
 
 def test_pick_takes_the_least_error_in_both_orders():

@@ -9,7 +9,13 @@ from .bench import CLOCK_HZ
 from .phase import MeasurementError
 
 AMPLITUDE = 0.15  # V, the calibration tone
+SCAN_AMPLITUDES = (0.15, 0.4)  # V, the least and the largest calibration tone
 COUNT_SAMPLES = 2048
+FINE_PERIODS = 496  # whole tone periods in the windows of bits 1 and 0 and the neighbour
+NOISE = 0.49e-3  # V rms at each input, the least corner's estimate, as in the trim bench
+NOISE_SEED = 20261221
+COARSE_STARTS = 16
+NEAR_STEP = 0.0005
 REACH = 0.034  # V either way, 15.5 steps of 2.2 mV
 NEAR_ZERO = 0.0035  # V, where a window's decision can go either way: one and a half steps
 OFFSET_STEP = 0.00025
@@ -17,6 +23,7 @@ START_PHASES = 64
 LOW_HZ, HIGH_HZ, STEP_HZ = 0.80e6, 1.15e6, 100.0
 PICK_LOW_HZ, PICK_HIGH_HZ = 0.90e6, 1.05e6
 FINE_SPAN_HZ, FINE_STEP_HZ = 500.0, 20.0
+CLOSE_SPAN_HZ, CLOSE_STEP_HZ = 25.0, 1.0
 COUNT_BUDGET = 0.4e-3  # V, the residual budget's share for the count
 # Bluetooth Core Specification, Vol 6 Part A, radio frequency tolerance: the carrier may sit +-150 kHz off,
 # drift included, and the IF moves with it
@@ -57,6 +64,47 @@ def count_error(counts, offsets, samples=COUNT_SAMPLES, amplitude=AMPLITUDE):
     ideal = samples * (1 - np.arccos(-offsets / amplitude) / np.pi)
     error_v = np.abs(offset_from_count(counts, samples, amplitude) - offsets)
     return float(np.abs(counts - ideal).max()), float(error_v.max())
+
+
+def period_counts(ratio, offsets, starts_deg, periods=FINE_PERIODS, amplitude=AMPLITUDE, noise=0.0,
+                  seed=NOISE_SEED):
+    """(left, total) of a window of whole tone periods opened on a rising edge of d4 (rows: start phases,
+    columns: offsets), with input noise of the given rms on every sample."""
+    offsets = np.asarray(offsets, dtype=float)
+    if not 0 < ratio < 0.5 or periods < 1 or noise < 0:
+        raise MeasurementError("a tone ratio, a period count or a noise figure out of range")
+    samples = int(math.ceil((periods + 2) / ratio)) + 2
+    phases = np.radians(np.array([model.tone_phases(samples, ratio, start) for start in starts_deg]))
+    level = amplitude * np.cos(phases)[:, None, :] + offsets[None, :, None]
+    if noise > 0:
+        level = level + noise * np.random.default_rng(seed).standard_normal(level.shape)
+    left = level < 0
+    rises = np.cumsum(left[..., 1:] & ~left[..., :-1], axis=-1)
+    if np.any(rises[..., -1] < periods + 1):
+        raise MeasurementError("a window saw fewer sign changes than its periods")
+    inside = (rises >= 1) & (rises <= periods)
+    return (left[..., 1:] & inside).sum(axis=-1), inside.sum(axis=-1)
+
+
+def period_error(left, total, offsets, amplitude=AMPLITUDE):
+    """Worst input-referred error of the offsets that windows of whole periods imply (volts)."""
+    left, total = np.asarray(left, dtype=float), np.asarray(total, dtype=float)
+    if left.size == 0 or left.shape != total.shape or np.any(total <= 0) or np.any(left > total):
+        raise MeasurementError("no window counts, or counts that do not fit their windows")
+    implied = amplitude * np.cos(np.pi * left / total)
+    return float(np.abs(implied - np.asarray(offsets, dtype=float)[None, :]).max())
+
+
+def period_scan(tones_hz, amplitude, starts=START_PHASES, near=NEAR_ZERO, step=NEAR_STEP, noise=NOISE):
+    """One row a tone: (tone, ratio, worst error near zero in volts) of the fine windows with noise."""
+    starts_deg = (np.arange(starts) + 0.37) * 360.0 / starts
+    offsets = np.arange(-near, near + step / 2, step)
+    rows = []
+    for number, tone in enumerate(tones_hz):
+        left, total = period_counts(tone / CLOCK_HZ, offsets, starts_deg, amplitude=amplitude, noise=noise,
+                                    seed=NOISE_SEED + number)
+        rows.append((tone, tone / CLOCK_HZ, period_error(left, total, offsets, amplitude)))
+    return np.array(rows)
 
 
 # ---- SCAN -----------------------------------------------------------------------------------------------
@@ -138,12 +186,11 @@ def plot(path, table, chosen, title):
     import matplotlib.pyplot as plt
 
     figure, axis = plt.subplots(figsize=(7, 3.2), dpi=110)
-    axis.semilogy(table[:, 0] / 1e6, 1e3 * table[:, 3], lw=0.6, color="0.6", label="offsets within the reach")
-    axis.semilogy(table[:, 0] / 1e6, 1e3 * table[:, 5], lw=0.8, color="C0", label="offsets within 3.5 mV")
+    for column, amplitude in enumerate(SCAN_AMPLITUDES, start=2):
+        axis.semilogy(table[:, 0] - chosen, 1e3 * table[:, column], lw=0.8, marker=".", ms=3,
+                      label=f"{1e3 * amplitude:.0f} mV, offsets within 3.5 mV")
     axis.axhline(1e3 * COUNT_BUDGET, color="C3", lw=0.8, ls="--", label="budget 0.4 mV")
-    axis.axvline(chosen / 1e6, color="C2", lw=0.8)
-    axis.axvspan((chosen - IF_TOLERANCE_HZ) / 1e6, (chosen + IF_TOLERANCE_HZ) / 1e6, color="C2", alpha=0.08)
-    axis.set_xlabel("tone (MHz), clock 8 MHz")
+    axis.set_xlabel(f"tone less {chosen / 1e3:.2f} kHz (Hz), clock 8 MHz")
     axis.set_ylabel("count error (mV, input)")
     axis.set_title(title, fontsize=9)
     axis.legend(fontsize=7, loc="upper left")
@@ -152,44 +199,59 @@ def plot(path, table, chosen, title):
     plt.close(figure)
 
 
+def write_period_table(path, table, header):
+    lines = [header] + [f"{row[0]:.1f} {row[1]:.9f} " + " ".join(f"{1e3 * value:.4f}" for value in row[2:])
+                        for row in table]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Count error of the calibration against tone frequency (model)")
     parser.add_argument("folder", type=Path)
     parser.add_argument("--step-hz", type=float, default=STEP_HZ)
     options = parser.parse_args(arguments)
     options.folder.mkdir(parents=True, exist_ok=True)
-
-    # Coarse scan over the band, and a fine one around the model's tone
-    tones = np.arange(LOW_HZ, HIGH_HZ + options.step_hz / 2, options.step_hz)
-    table = scan(tones)
-    write_table(options.folder / "tone_scan.txt", table)
     present_hz = model.TONE_RATIO * CLOCK_HZ
-    fine = scan(np.arange(present_hz - FINE_SPAN_HZ, present_hz + FINE_SPAN_HZ + FINE_STEP_HZ / 2, FINE_STEP_HZ))
-    write_table(options.folder / "tone_scan_fine.txt", fine)
+    header = "tone_hz ratio " + " ".join(f"near_{1e3 * amplitude:.0f}mv_mv" for amplitude in SCAN_AMPLITUDES)
 
-    index = pick(table)
-    present = int(np.argmin(np.abs(fine[:, 1] - model.TONE_RATIO)))
-    tolerance = table[np.abs(table[:, 0] - present_hz) <= IF_TOLERANCE_HZ]
-    flat = flat_band(fine, present, COUNT_BUDGET)
-    wide_stats, fine_stats = spread(tolerance), spread(fine)
-    plot(options.folder / "tone_scan.png", table, present_hz,
-         f"Count error, model (make tone-scan), 150 mV, {COUNT_SAMPLES} samples, {START_PHASES} start phases")
+    # Windows of whole periods with noise: coarse scan over the band, fine and close ones around the tone
+    tones = np.arange(LOW_HZ, HIGH_HZ + options.step_hz / 2, options.step_hz)
+    table = period_scan(tones, max(SCAN_AMPLITUDES), starts=COARSE_STARTS)
+    write_period_table(options.folder / "tone_scan.txt", table, f"tone_hz ratio near_{1e3 * max(SCAN_AMPLITUDES):.0f}mv_mv")
+    scans = {}
+    for name, span, step in (("fine", FINE_SPAN_HZ, FINE_STEP_HZ), ("close", CLOSE_SPAN_HZ, CLOSE_STEP_HZ)):
+        around = np.arange(present_hz - span, present_hz + span + step / 2, step)
+        columns = [period_scan(around, amplitude)[:, 2] for amplitude in SCAN_AMPLITUDES]
+        scans[name] = np.column_stack([around, around / CLOCK_HZ, *columns])
+        write_period_table(options.folder / f"tone_scan_{name}.txt", scans[name], header)
 
-    lines = [
-        f"tones = {len(table)} from {LOW_HZ / 1e6:.3f} to {HIGH_HZ / 1e6:.3f} MHz in {options.step_hz:.0f} Hz",
-        f"model_tone_hz = {present_hz:.1f} (ratio {model.TONE_RATIO})",
-        f"model_near_mv = {1e3 * fine[present, 5]:.4f} ({fine[present, 4]:.2f} counts)",
-        f"model_reach_mv = {1e3 * fine[present, 3]:.4f} ({fine[present, 2]:.2f} counts)",
-        f"least_tone_hz = {table[index, 0]:.1f} (ratio {table[index, 1]:.7f}, near {1e3 * table[index, 5]:.4f} mV, "
-        f"least between {PICK_LOW_HZ / 1e6:.2f} and {PICK_HIGH_HZ / 1e6:.2f} MHz)",
-        f"within_budget_hz = {flat[0] - present_hz:+.0f} {flat[1] - present_hz:+.0f} "
-        f"(contiguous, near-zero error within {1e3 * COUNT_BUDGET:.1f} mV, {FINE_STEP_HZ:.0f} Hz steps)",
-        f"fine_near_mv = median {1e3 * fine_stats[0]:.3f}, 90% {1e3 * fine_stats[1]:.3f}, worst {1e3 * fine_stats[2]:.3f} "
-        f"at {fine_stats[3] - present_hz:+.0f} Hz (+-{FINE_SPAN_HZ:.0f} Hz)",
-        f"tolerance_near_mv = median {1e3 * wide_stats[0]:.3f}, 90% {1e3 * wide_stats[1]:.3f}, "
-        f"worst {1e3 * wide_stats[2]:.3f} at {wide_stats[3]:.0f} Hz (+-{IF_TOLERANCE_HZ / 1e3:.0f} kHz)",
-        f"tolerance_within_budget = {np.mean(tolerance[:, 5] <= COUNT_BUDGET):.4f} of tones",
-    ]
+    # Fixed windows of 2048 samples without noise, the design before, at the tone
+    offsets = np.arange(-NEAR_ZERO, NEAR_ZERO + OFFSET_STEP / 2, OFFSET_STEP)
+    starts_deg = (np.arange(START_PHASES) + 0.37) * 360.0 / START_PHASES
+    fixed = count_error(left_counts(model.TONE_RATIO, offsets, starts_deg), offsets)
+
+    plot(options.folder / "tone_scan.png", scans["fine"], present_hz,
+         f"Count error, model (make tone-scan), windows of {FINE_PERIODS} periods, noise {1e3 * NOISE:.2f} mV rms")
+
+    lines = [f"tones = {len(table)} from {LOW_HZ / 1e6:.3f} to {HIGH_HZ / 1e6:.3f} MHz in {options.step_hz:.0f} Hz, "
+             f"{1e3 * max(SCAN_AMPLITUDES):.0f} mV, {COARSE_STARTS} start phases",
+             f"model_tone_hz = {present_hz:.1f} (ratio {model.TONE_RATIO})",
+             f"fixed_2048_near_mv = {1e3 * fixed[1]:.4f} (150 mV, no noise, {fixed[0]:.2f} counts)"]
+    index = int(np.argmin(np.abs(scans["fine"][:, 0] - present_hz)))
+    for column, amplitude in enumerate(SCAN_AMPLITUDES, start=2):
+        label = f"{1e3 * amplitude:.0f}mv"
+        lines.append(f"model_near_{label}_mv = {1e3 * scans['fine'][index, column]:.4f}")
+        for name, span in (("fine", FINE_SPAN_HZ), ("close", CLOSE_SPAN_HZ)):
+            median, high, worst, worst_hz = spread(scans[name], column)
+            lines.append(f"{name}_near_{label}_mv = median {1e3 * median:.3f}, 90% {1e3 * high:.3f}, worst {1e3 * worst:.3f} "
+                         f"at {worst_hz - present_hz:+.0f} Hz (+-{span:.0f} Hz)")
+        flat = flat_band(scans["close"], int(np.argmin(np.abs(scans["close"][:, 0] - present_hz))), COUNT_BUDGET, column)
+        lines.append(f"within_budget_{label}_hz = {flat[0] - present_hz:+.0f} {flat[1] - present_hz:+.0f} "
+                     f"(contiguous, near-zero error within {1e3 * COUNT_BUDGET:.1f} mV, {CLOSE_STEP_HZ:.0f} Hz steps)")
+    median, high, worst, worst_hz = spread(table, 2)
+    lines.append(f"band_near_mv = median {1e3 * median:.3f}, 90% {1e3 * high:.3f}, worst {1e3 * worst:.3f} at "
+                 f"{worst_hz:.0f} Hz ({1e3 * max(SCAN_AMPLITUDES):.0f} mV)")
+    lines.append(f"band_within_budget = {np.mean(table[:, 2] <= COUNT_BUDGET):.4f} of tones")
     (options.folder / "tone_scan_summary.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 

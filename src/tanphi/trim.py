@@ -14,6 +14,7 @@ from .bench import CLOCK_HZ, command, environment
 from .phase import COMPARATORS, MeasurementError
 
 AMPLITUDE = 0.15
+AMPLITUDES = (0.25, 0.4)  # V, the datasheet's other calibration tones, judged apart
 # Own offset at the sign comparators, trip points included, 1 sigma: the larger of I (2.54 mV) and Q (2.35 mV)
 # over the 30 samples of `signoff sim signoff/tanphi.toml dac --corner tt --samples 30 -j 2` (extracted array),
 # rounded up.
@@ -24,13 +25,19 @@ INJECTED = [(0.020, 0.020), (-0.020, -0.020), (0.020, -0.020), (-0.020, 0.020),
 # The model's calibration tone and two tones 100 Hz either side of it, none a simple fraction of the clock
 TONES_HZ = [model.TONE_RATIO * CLOCK_HZ, model.TONE_RATIO * CLOCK_HZ - 100.0, model.TONE_RATIO * CLOCK_HZ + 100.0]
 STARTS_DEG = [3.7, 127.1, 248.9]
-# Input noise of I and Q, rms: the largest estimate of the model bench's .noise over the three corners
-# (0.612 mV at ff_hot, `signoff sim signoff/tanphi.toml model`, commit d888d47), rounded up
-INPUT_NOISE = 0.65e-3
+# The datasheet's tolerance of the calibration tone, swept in steps at every amplitude. 23/190 of the clock lies
+# 21 Hz above the tone, and within about 12 Hz of it the sampled phases form a comb too coarse for 400 mV.
+TOLERANCE_HZ = 5.0
+SWEEP_STEP_HZ = 1.0
+# Input noise of I and Q, rms: the least estimate of the model bench's .noise over the three corners (0.495 mV
+# at ss_cold against 0.551 at tt and 0.612 at ff_hot, CI run of commit 35dfddd, `signoff run`), rounded down.
+# Less noise dithers the count less, so a larger figure would flatter the residual.
+INPUT_NOISE = 0.49e-3
 SEED = 20261221
-CAL_CYCLES = 2048 + 6 * (16 + 2048)
+# The calibration ends within this many cycles even when a window sees no sign change
+CAL_CYCLES = 2048 + 3 * (16 + 2304) + 3 * (16 + 4352)
 PATHS = dac.PATHS
-RESIDUALS_HEADER = "injected_i_mv injected_q_mv shift_i_mv shift_q_mv tone_hz residual_i_mv residual_q_mv"
+RESIDUALS_HEADER = "injected_i_mv injected_q_mv shift_i_mv shift_q_mv tone_hz residual_i_mv residual_q_mv amplitude_mv"
 
 
 # ---- CORNER TABLES --------------------------------------------------------------------------------------
@@ -96,18 +103,43 @@ class Case:
     tone_hz: float
     start_deg: float
     seed: int
+    amplitude: float = AMPLITUDE
 
 
-def cases(sigma=OWN_SIGMA):
+def sweep_hz(tolerance=TOLERANCE_HZ, step=SWEEP_STEP_HZ):
+    """Tones across the tolerance around the model's tone, both ends included."""
+    count = int(round(tolerance / step))
+    return [model.TONE_RATIO * CLOCK_HZ + k * step for k in range(-count, count + 1)]
+
+
+def cases(sigma=OWN_SIGMA, amplitudes=AMPLITUDES):
+    """The 150 mV cases of every tone, start, shift and injected offset; at each other amplitude the model's
+    tone with every start, shift and injected offset; then the tolerance sweep at every amplitude, each tone
+    with every injected offset, and a shift and a start in turn."""
     if not sigma > 0:
         raise MeasurementError("the own-offset sigma must be positive")
     found, seed = [], SEED
+
+    def add(injected, shift, tone, start, amplitude):
+        nonlocal seed
+        found.append(Case(injected, (shift[0] * sigma, shift[1] * sigma), tone, start, seed, amplitude))
+        seed += 1
+
     for tone in TONES_HZ:
         for start in STARTS_DEG:
             for shift in OWN_SHIFTS:
                 for injected in INJECTED:
-                    found.append(Case(injected, (shift[0] * sigma, shift[1] * sigma), tone, start, seed))
-                    seed += 1
+                    add(injected, shift, tone, start, AMPLITUDE)
+    for amplitude in amplitudes:
+        for start in STARTS_DEG:
+            for shift in OWN_SHIFTS:
+                for injected in INJECTED:
+                    add(injected, shift, TONES_HZ[0], start, amplitude)
+    for amplitude in (AMPLITUDE, *amplitudes):
+        for number, tone in enumerate(sweep_hz()):
+            for k, injected in enumerate(INJECTED):
+                turn = number + k
+                add(injected, OWN_SHIFTS[turn % len(OWN_SHIFTS)], tone, STARTS_DEG[turn % len(STARTS_DEG)], amplitude)
     return found
 
 
@@ -124,7 +156,7 @@ def parameters(table, case, noise=INPUT_NOISE):
 
 
 def tone(table, case):
-    return model.Tone(parameters(table, case), AMPLITUDE, ratio=case.tone_hz / CLOCK_HZ, start_deg=case.start_deg,
+    return model.Tone(parameters(table, case), case.amplitude, ratio=case.tone_hz / CLOCK_HZ, start_deg=case.start_deg,
                       injected=case.injected, seed=case.seed)
 
 
@@ -216,7 +248,8 @@ def judge(tables, found, cases_run):
 def write_cases(path, table, cases_run):
     record = {"table": table.record(),
               "cases": [{"injected": case.injected, "shift": case.shift, "tone_hz": case.tone_hz,
-                         "start_deg": case.start_deg, "seed": case.seed} for case in cases_run]}
+                         "start_deg": case.start_deg, "seed": case.seed, "amplitude": case.amplitude}
+                        for case in cases_run]}
     Path(path).write_text(json.dumps(record))
 
 
@@ -227,7 +260,7 @@ def read_cases(path):
     try:
         record = json.loads(path.read_text())
         found = [Case(tuple(item["injected"]), tuple(item["shift"]), float(item["tone_hz"]), float(item["start_deg"]),
-                      int(item["seed"])) for item in record["cases"]]
+                      int(item["seed"]), float(item["amplitude"])) for item in record["cases"]]
     except (json.JSONDecodeError, KeyError, TypeError, ValueError):
         raise MeasurementError(f"{path}: garbled trim cases") from None
     return table_from(record["table"]), found
@@ -266,8 +299,10 @@ def calibrate(root, folder, table, cases_run):
     write_cases(folder / "trim_cases.json", table, cases_run)
     runner = get_runner("verilator")
     build = folder / "cocotb"
+    # Only the top ports are read, and public internals of every instance doubled the build's CPU
     runner.build(sources=[root / name for name in SOURCES] + [root / "benches/trim_array.sv"],
                  hdl_toplevel="trim_array", build_dir=build, timescale=("1ns", "1ps"),
+                 build_args=["--no-public-flat-rw", "--public-depth", "1"],
                  parameters={"COUNT": len(cases_run)}, always=True, log_file=folder / "cocotb_build.log")
     # The runner hands the simulator this process's import path
     sys.path[:0] = [str(root / "src"), str(root / "benches")]
@@ -300,10 +335,19 @@ def main():
 
     cases_run = cases()
     codes, cycles = calibrate(root, folder, here, cases_run)
-    (value, index), = judge([here], codes, cases_run)
-    drift = judge(others, codes, cases_run)
+    groups = {amplitude: [k for k, case in enumerate(cases_run) if case.amplitude == amplitude]
+              for amplitude in (AMPLITUDE, *AMPLITUDES)}
+
+    def worst_of(tables, chosen):
+        return judge(tables, [codes[k] for k in chosen], [cases_run[k] for k in chosen])
+
+    base = groups[AMPLITUDE]
+    (value, index), = worst_of([here], base)
+    index = base[index]
+    drift = worst_of(others, base)
     worse = max(range(len(others)), key=lambda k: abs(drift[k][0]))
     drift_value, drift_index = drift[worse]
+    drift_index = base[drift_index]
     rails = sum(code in (0, model.CODES - 1) for pair in codes for code in pair)
 
     # Every case's residuals, for the datasheet
@@ -312,7 +356,8 @@ def main():
         for case, pair in zip(cases_run, codes):
             left = residuals(here, case, pair)
             table_file.write(f"{1e3 * case.injected[0]:.3f} {1e3 * case.injected[1]:.3f} {1e3 * case.shift[0]:.3f} "
-                             f"{1e3 * case.shift[1]:.3f} {case.tone_hz:.1f} {1e3 * left[0]:.4f} {1e3 * left[1]:.4f}\n")
+                             f"{1e3 * case.shift[1]:.3f} {case.tone_hz:.1f} {1e3 * left[0]:.4f} {1e3 * left[1]:.4f} "
+                             f"{1e3 * case.amplitude:.0f}\n")
 
     for table in [here, *others]:
         label = f"{'m' if table.celsius < 0 else ''}{abs(table.celsius):g}c"
@@ -320,20 +365,33 @@ def main():
             print(f"step_{path}_{label}_mv = {1e3 * dac.typical_step(table.steps[path]):.4f}")
             print(f"own_offset_{path}_{label}_mv = {1e3 * table.own[path]:.4f}")
     for number, tone_hz in enumerate(TONES_HZ):
-        chosen = [k for k, case in enumerate(cases_run) if case.tone_hz == tone_hz]
-        (tone_value, _), = judge([here], [codes[k] for k in chosen], [cases_run[k] for k in chosen])
+        chosen = [k for k in base if cases_run[k].tone_hz == tone_hz]
+        (tone_value, _), = worst_of([here], chosen)
         print(f"tone{number}_hz = {tone_hz:.1f}")
         print(f"residual_tone{number}_mv = {1e3 * abs(tone_value):.4f}")
-    worst_case = cases_run[index]
-    print(f"worst case: injected {worst_case.injected}, shift {worst_case.shift}, tone {worst_case.tone_hz:.1f} Hz, "
-          f"start {worst_case.start_deg} deg, codes {codes[index]}")
+    swept = sweep_hz()
+    for amplitude, chosen in groups.items():
+        (amplitude_value, _), = worst_of([here], chosen)
+        (sweep_value, sweep_index), = worst_of([here], [k for k in chosen if cases_run[k].tone_hz in swept])
+        print(f"residual_{1e3 * amplitude:.0f}mv_mv = {1e3 * abs(amplitude_value):.4f}")
+        print(f"residual_sweep_{1e3 * amplitude:.0f}mv_mv = {1e3 * abs(sweep_value):.4f}")
+    others_worst = [(k, value) for k in (k for amplitude in AMPLITUDES for k in groups[amplitude])
+                    for value in residuals(here, cases_run[k], codes[k])]
+    amplitudes_index, amplitudes_value = max(others_worst, key=lambda item: abs(item[1]))
+    for label, number in (("", index), (" of the other amplitudes", amplitudes_index)):
+        case = cases_run[number]
+        print(f"worst case{label}: {1e3 * case.amplitude:.0f} mV, injected {case.injected}, shift {case.shift}, "
+              f"tone {case.tone_hz:.1f} Hz, start {case.start_deg} deg, codes {codes[number]}")
     drift_case = cases_run[drift_index]
     print(f"worst case at {others[worse].celsius:g} C: injected {drift_case.injected}, shift {drift_case.shift}, "
           f"codes {codes[drift_index]}")
     print(f"cases = {len(cases_run)}")
+    print(f"sweep = {len(swept)} tones from {swept[0] - swept[len(swept) // 2]:+.0f} to "
+          f"{swept[-1] - swept[len(swept) // 2]:+.0f} Hz")
     print(f"codes_at_rail = {rails}")
     print(f"cal_cycles_max = {max(cycles)}")
     print(f"residual_mv = {1e3 * abs(value):.4f}")
+    print(f"residual_amplitudes_mv = {1e3 * abs(amplitudes_value):.4f}")
     print(f"residual_drift_mv = {1e3 * abs(drift_value):.4f}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"spice_cpu_s = {spice_cpu:.1f}")
