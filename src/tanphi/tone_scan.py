@@ -24,7 +24,7 @@ LOW_HZ, HIGH_HZ, STEP_HZ = 0.80e6, 1.15e6, 100.0
 PICK_LOW_HZ, PICK_HIGH_HZ = 0.90e6, 1.05e6
 FINE_SPAN_HZ, FINE_STEP_HZ = 500.0, 20.0
 CLOSE_SPAN_HZ, CLOSE_STEP_HZ = 25.0, 1.0
-COUNT_BUDGET = 0.4e-3  # V, the residual budget's share for the count
+SPIKE_RATIO = 1.5  # a tone whose error exceeds the model tone's by this factor lies on a spike
 # Bluetooth Core Specification, Vol 6 Part A, radio frequency tolerance: the carrier may sit +-150 kHz off,
 # drift included, and the IF moves with it
 IF_TOLERANCE_HZ = 150e3
@@ -189,7 +189,6 @@ def plot(path, table, chosen, title):
     for column, amplitude in enumerate(SCAN_AMPLITUDES, start=2):
         axis.semilogy(table[:, 0] - chosen, 1e3 * table[:, column], lw=0.8, marker=".", ms=3,
                       label=f"{1e3 * amplitude:.0f} mV, offsets within 3.5 mV")
-    axis.axhline(1e3 * COUNT_BUDGET, color="C3", lw=0.8, ls="--", label="budget 0.4 mV")
     axis.set_xlabel(f"tone less {chosen / 1e3:.2f} kHz (Hz), clock 8 MHz")
     axis.set_ylabel("count error (mV, input)")
     axis.set_title(title, fontsize=9)
@@ -197,6 +196,12 @@ def plot(path, table, chosen, title):
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
+
+
+def table_model(scans):
+    """The fine scan's error at the model's tone for the largest amplitude."""
+    fine = scans["fine"]
+    return float(fine[int(np.argmin(np.abs(fine[:, 1] - model.TONE_RATIO))), 1 + len(SCAN_AMPLITUDES)])
 
 
 def write_period_table(path, table, header):
@@ -245,13 +250,20 @@ def main(arguments=None):
             median, high, worst, worst_hz = spread(scans[name], column)
             lines.append(f"{name}_near_{label}_mv = median {1e3 * median:.3f}, 90% {1e3 * high:.3f}, worst {1e3 * worst:.3f} "
                          f"at {worst_hz - present_hz:+.0f} Hz (+-{span:.0f} Hz)")
-        flat = flat_band(scans["close"], int(np.argmin(np.abs(scans["close"][:, 0] - present_hz))), COUNT_BUDGET, column)
-        lines.append(f"within_budget_{label}_hz = {flat[0] - present_hz:+.0f} {flat[1] - present_hz:+.0f} "
-                     f"(contiguous, near-zero error within {1e3 * COUNT_BUDGET:.1f} mV, {CLOSE_STEP_HZ:.0f} Hz steps)")
+        centre = int(np.argmin(np.abs(scans["close"][:, 0] - present_hz)))
+        limit = SPIKE_RATIO * scans["close"][centre, column]
+        flat = flat_band(scans["close"], centre, limit, column)
+        lines.append(f"flat_{label}_hz = {flat[0] - present_hz:+.0f} {flat[1] - present_hz:+.0f} (contiguous, error within "
+                     f"{SPIKE_RATIO:g} times that at the model's tone, {1e3 * limit:.3f} mV, {CLOSE_STEP_HZ:.0f} Hz steps)")
     median, high, worst, worst_hz = spread(table, 2)
     lines.append(f"band_near_mv = median {1e3 * median:.3f}, 90% {1e3 * high:.3f}, worst {1e3 * worst:.3f} at "
                  f"{worst_hz:.0f} Hz ({1e3 * max(SCAN_AMPLITUDES):.0f} mV)")
-    lines.append(f"band_within_budget = {np.mean(table[:, 2] <= COUNT_BUDGET):.4f} of tones")
+    inside = table[np.abs(table[:, 0] - present_hz) <= IF_TOLERANCE_HZ]
+    median, high, worst, worst_hz = spread(inside, 2)
+    lines.append(f"if_band_near_mv = median {1e3 * median:.3f}, 90% {1e3 * high:.3f}, worst {1e3 * worst:.3f} at "
+                 f"{worst_hz:.0f} Hz (+-{IF_TOLERANCE_HZ / 1e3:.0f} kHz, {1e3 * max(SCAN_AMPLITUDES):.0f} mV)")
+    lines.append(f"band_within_model = {np.mean(table[:, 2] <= SPIKE_RATIO * table_model(scans)):.4f} of tones "
+                 f"(error within {SPIKE_RATIO:g} times that at the model's tone, {1e3 * max(SCAN_AMPLITUDES):.0f} mV)")
     (options.folder / "tone_scan_summary.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 
