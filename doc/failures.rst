@@ -203,7 +203,7 @@ Trim bench and calibration tone
   (14432 cycles), whatever the number of instances, so 420 cases took 250 s. Fix: 252 cases (three start
   phases, own offsets only at +-3 sigma), about 130 s, and the words of all parts are made in one numpy call
   a cycle.
-- **Count worth more at 400 mV.** Near zero a count of 2048 samples is worth A pi / 4096 of offset, 0.61 mV at
+- **Count worth more at 400 mV.** Near zero a count of 2048 samples is worth A pi / 2048 of offset, 0.61 mV at
   400 mV against 0.23 mV at 150 mV. The trim bench ran 150 mV alone, and the same cases at 400 mV left up to
   2.26 mV with the fixed windows (Design review, review of the signed-off converter, SR1). Fix: windows of whole tone periods, opened and closed on a rising edge of each path's own sign bit,
   248 periods for bits 4 to 2 and 496 for bit 1, bit 0 and the neighbour.

@@ -30,7 +30,7 @@ STARTS_DEG = [3.7, 127.1, 248.9]
 TOLERANCE_HZ = 5.0
 SWEEP_STEP_HZ = 1.0
 # Input noise of I and Q, rms: the least estimate of the model bench's .noise over the three corners (0.495 mV
-# at ss_cold against 0.551 at tt and 0.612 at ff_hot, CI run of commit 35dfddd, `signoff run`), rounded down.
+# at ss_cold against 0.551 at tt and 0.612 at ff_hot, model bench of the CI run of commit 35dfddd), rounded down.
 # Less noise dithers the count less, so a larger figure would flatter the residual.
 INPUT_NOISE = 0.49e-3
 SEED = 20261221
