@@ -66,9 +66,9 @@ violation count is the last one in its log. The bench prints each slack at the w
 Results
 -------
 
-These come from ``signoff sim signoff/tanphi.toml flow --corner tt`` (the flow's own slow and fast views,
-routed layout with extracted parasitics). Five runs of the same files gave the same figures, and so did the
-CI run of commit a9fe081 (4.1 min).
+These come from ``signoff sim signoff/tanphi.toml flow`` at commit 53fd86e, with the calibration's windows of
+whole tone periods (the flow's own slow and fast views, routed layout with extracted parasitics). The logic
+before that change gave the figures in the last column in five runs and in the CI run of commit a9fe081.
 
 .. list-table::
    :header-rows: 1
@@ -76,32 +76,42 @@ CI run of commit a9fe081 (4.1 min).
    * - Figure
      - Slow
      - Fast
+     - Before, slow and fast
    * - Setup slack
-     - 40.835 ns
-     - 41.699 ns
+     - 40.656 ns
+     - 41.677 ns
+     - 40.835 and 41.699 ns
    * - Hold slack
-     - 0.817 ns
-     - 0.190 ns
+     - 0.802 ns
+     - 0.178 ns
+     - 0.817 and 0.190 ns
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Value
+     - Before
    * - Route violations
      - 0
+     - 0
    * - Standard cells (taps and fill excluded)
+     - 1609, of which 162 registers
      - 853, of which 100 registers
    * - Cell area, taps included
+     - 13165 um2 (46 % of the core)
      - 7480 um2 (47 % of the core)
    * - Die
+     - 173.8 x 173.8 um
      - 130.7 x 130.7 um
    * - Wall time on 2 cores
+     - 7.5 min, one run
      - 3.1 to 4.4 min over five runs (4.2 to 6.0 CPU-min)
 
-The worst setup path runs from ``d[6]`` to its falling-edge register, so it has half a period less the 20 ns
-input delay. The worst hold path is between two registers of the calibration at the fast view, and the repair
-after clock tree synthesis found no hold miss to fix there.
+The worst setup path runs from ``d[0]`` to its falling-edge register, so it has half a period less the 20 ns
+input delay. The worst hold path is between two registers of the calibration at the fast view (``last_i`` to
+the I path's window state), and the repair after clock tree synthesis found no hold miss to fix there. The
+counters of whole periods, window lengths and the wider counts add the 62 registers.
 
 Not covered
 -----------
