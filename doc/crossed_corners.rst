@@ -392,10 +392,11 @@ the sign-off: boundary_error_mismatch, model_agreement_mismatch and the four tri
 6 samples. The sign-off judges the reach rows over 30, so their 3 sigma comes from a small set here. The target
 is not part of CI.
 
-The dac samples (``signoff sim corners/crossed_mismatch.toml dac --corner ss_hot --samples 6 -j 2`` on commit
-35dfddd with the configuration of commit b58d3a2, extracted array) took 39 to 46 s of ngspice CPU each. Steps
-and own offsets are input-referred, and the reach margins are those left over an injected 20 mV of either sign
-and the own offset:
+The figures below come from ``make crossed-mismatch`` on commit aed0ce4 (extracted array, 26 minutes on
+three cores), which ran the six samples of both benches. The dac samples took 39 to 46 s of ngspice CPU each,
+and gave the same figures as a first run of the dac bench alone on commit 35dfddd. Steps and own offsets are
+input-referred, and the reach margins are those left over an injected 20 mV of either sign and the own
+offset:
 
 .. list-table::
    :header-rows: 1
@@ -485,10 +486,67 @@ and the own offset:
 
 The four reach rows are met, with 4.00 mV left at the least (I, -20 mV).
 
-The six conv samples were not run (about 15 CPU-minutes each). The conv bench ran once at ss_hot on the
-nominal circuit to check the configuration (``signoff sim corners/crossed_mismatch.toml conv --corner ss_hot
---samples 0 --at amp=0.15`` on commit 35dfddd with the configuration of commit b58d3a2, extracted array,
-867 s of CPU). It gave 0 code faults, a worst
-boundary error of 0.68 deg against 0.67 deg from the model (agreement 0.017 deg), 0.544 mW and trim codes 15
-and 15. The mismatch samples are run by ``make crossed-mismatch``, or for the conv rows alone by
-``signoff sim corners/crossed_mismatch.toml conv --corner ss_hot --samples 6 --at amp=0.15 -j 3``.
+The six conv samples at 150 mV, from the same run, each with its own trim search, trip points and tone, and
+the model built apart from the trim (model codes from its own DAC table and offsets):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Code faults
+     - Worst boundary error (deg)
+     - Model agreement (deg)
+     - Trim codes I, Q
+     - Model codes I, Q
+     - Power (mW)
+   * - 1
+     - 0
+     - 2.45
+     - 0.003
+     - 18, 14
+     - 18, 14
+     - 0.551
+   * - 2
+     - 0
+     - 2.83
+     - 0.001
+     - 17, 16
+     - 17, 16
+     - 0.549
+   * - 3
+     - 0
+     - 2.78
+     - 0.039
+     - 15, 13
+     - 15, 13
+     - 0.553
+   * - 4
+     - 0
+     - 1.84
+     - 0.003
+     - 15, 16
+     - 15, 16
+     - 0.544
+   * - 5
+     - 0
+     - 2.13
+     - 0.098
+     - 15, 15
+     - 15, 15
+     - 0.522
+   * - 6
+     - 0
+     - 1.70
+     - 0.013
+     - 17, 14
+     - 17, 14
+     - 0.551
+
+Both rows are met: the worst boundary error is 2.83 deg (sample 2) against 10 deg, and the model agrees within
+0.098 deg (sample 5) against 1.5 deg. No sample has a code fault, and in every sample the model picked the
+trim search's codes. The boundary errors lie within those of the sign-off's 18 samples at tt, ss_cold and
+ff_hot, 1.34 to 3.03 deg (CI run of commit 35dfddd). Before the six samples, the conv bench ran once at
+ss_hot on the nominal circuit (``signoff sim corners/crossed_mismatch.toml conv --corner ss_hot --samples 0
+--at amp=0.15`` on commit 35dfddd with the configuration of commit b58d3a2, extracted array, 867 s of CPU): 0
+code faults, a worst boundary error of 0.68 deg against 0.67 deg from the model, 0.544 mW and trim codes 15
+and 15.
