@@ -16,13 +16,11 @@ into the sector code with single bubbles repaired, and runs the start-up calibra
 It goes through the stock OpenROAD flow on sky130hd.
 
 The array and its loads are drawn (``layout/tanphi_array.tcl``). Every figure below comes from the run that
-``.ci/run`` made in a fresh clone of commit a9fe081, unless it says otherwise. Figures marked extracted come
+``.ci/run`` made in a fresh clone of commit 71259c0, unless it says otherwise. Figures marked extracted come
 from benches that simulate the extracted array with the other blocks from their schematics; figures marked
 schematic come from block benches without the array. Figures marked model come from the phase model, whose
 parameters the model bench takes from the extracted array and the schematic blocks at each corner.
-The CI run of commit 54074ae, whose sign-off takes 58% of the CPU of commit 663c04c's (same figures as
-a9fe081's at every row's worst), moved some figures within the noise of their methods and a few mismatch
-sessions' trim codes between two codes at a tie; the run-time notes list every row of both runs side by side.
+The run-time notes set the figures of earlier runs beside each other.
 
 Ports
 -----
@@ -63,7 +61,8 @@ Ports
      - Trim codes for the DACs (trim_i4 to trim_q0), 16 at reset
    * - cal_done
      - logic output
-     - High once both codes are final, 14432 cycles (1.804 ms) after reset
+     - High once both codes are final, 20624 cycles (2.578 ms) after reset on the slowest allowed calibration
+       tone, and at most 22112 cycles (2.764 ms) with no tone
 
 Operating conditions
 --------------------
@@ -83,8 +82,10 @@ Operating conditions
      - 8 MHz
    * - Start-up
      - bias and trim reference settle within 4 us of the end of a 1 us or 1 ms supply ramp
-   * - Calibration tone
-     - 968.4 kHz (0.12105 of the clock), 150 mV or more, from the same crystal as the clock, within 100 Hz
+   * - Calibration tone frequency
+     - 968.4 kHz +-5 Hz (0.12105 of the clock within +-5.2 ppm), made from the same crystal as the clock
+   * - Calibration tone amplitude
+     - 150 to 400 mV differential peak on I and Q, in quadrature, on 0.9 V
 
 Trim
 ----
@@ -101,18 +102,22 @@ tone:
    * - Hold-off
      - 2048
      - Both codes at 16 while the bias and the reference settle and a 1 ms supply ramp ends
-   * - Windows 1 to 5
-     - 5 x (16 + 2048)
-     - Each window settles for 16 cycles, then counts d4 (I below zero) and d0 (Q above zero) over 2048 samples.
-       A path that reads high keeps its trial bit cleared, so one bit of each code is decided a window, from
-       bit 4 down
+   * - Windows 1 to 3
+     - 3 x (16 + about 2049)
+     - Each window settles for 16 cycles, then opens on a rising edge of d4 (I below zero) and of d0 (Q above
+       zero), each path on its own, and counts that bit over 248 whole tone periods. A path that reads high
+       keeps its trial bit cleared, so one bit of each code is decided a window, from bit 4 down. A window
+       with too few sign changes ends after 2304 cycles
+   * - Windows 4 and 5
+     - 2 x (16 + about 4097)
+     - Bits 1 and 0, over 496 whole periods, ending after 4352 cycles at most
    * - Window 6
-     - 16 + 2048
-     - The neighbour of each code is counted, and the code whose count lies nearer to half is kept (the lower
-       one on a tie)
+     - 16 + about 4097
+     - The neighbour of each code is counted over 496 periods, and the code whose count lies nearer to half is
+       kept (the lower one on a tie)
    * - Done
      -
-     - cal_done rises 14432 cycles (1.804 ms) after reset
+     - cal_done rises 20624 cycles (2.578 ms) after reset on the slowest allowed tone
 
 The calibration's figures come from the logic with the model's words, in Icarus (logic bench) and Verilator
 (trim bench); the DAC table and own offsets in the trim bench come from the transistors at each corner
@@ -126,29 +131,35 @@ The calibration's figures come from the logic with the model's words, in Icarus 
      - tt
      - ss_cold
      - ff_hot
-   * - Calibration time on a 150 mV tone (logic bench)
+   * - Calibration time on the slowest allowed 150 mV tone (logic bench)
      - 3 ms
-     - 1.804 ms
+     - 2.578 ms
      -
      -
-   * - Residual I and Q offset after trim, worst of 252 cases (trim bench: +-20 mV injected, +-3 sigma of own
-       offset, three tones, three start phases)
+   * - Residual I and Q offset after trim at 150 mV, worst of 329 cases (trim bench: +-20 mV injected, +-3 sigma
+       of own offset, three tones, three start phases, and the tolerance swept in 1 Hz steps)
      - 2 mV
-     - 1.46 mV
-     - 1.48 mV
-     - 1.70 mV
-   * - The same codes judged at the opposite temperature extreme, same process and supply
+     - 1.31 mV
+     - 1.31 mV
+     - 1.25 mV
+   * - The same on 250 and 400 mV tones, 322 cases with the tolerance swept
+     - 2 mV
+     - 1.58 mV
+     - 1.57 mV
+     - 1.58 mV
+   * - The 150 mV codes judged at the opposite temperature extreme, same process and supply
      - stretch 2 mV
-     - 1.51 mV
-     - 1.52 mV
-     - 1.69 mV
+     - 1.36 mV
+     - 1.40 mV
+     - 1.22 mV
 
 The logic bench's own cases meet every check: the encoder against the product decode for all 256 words,
-calibration of offsets of both signs, d0 and d4 stuck for the first 10 us, reset in the middle of calibration,
-and no unknown output after reset. The residual is half a DAC step (1.1 mV) plus the count error of 2048
-samples of the tone. The count error is only small at chosen tone frequencies (``make tone-scan``: 0.38 mV at
-968.4 kHz, 2.5 mV 20 Hz above it), so the tone must keep its ratio to the clock. Tones 100 Hz either side of it
-are among the trim bench's cases.
+calibration of offsets of both signs, d0 and d4 stuck for the first 10 us, no tone at all, reset in the middle
+of calibration, and no unknown output after reset. The residual is half a DAC step (1.1 mV) plus the count
+error of whole tone periods. That error stays flat within the tone's +-5 Hz and peaks near simple fractions of
+the clock (``make tone-scan``, model: 1.31 mV at 968.4 kHz and 5.75 mV 21 Hz above it at 400 mV), so the tone
+must be made from the clock's crystal. The trim bench takes 0.49 mV of input noise at every corner, the least
+of the three corners' estimates, because less noise dithers the count less.
 
 The DAC figures, input-referred at the sign comparators (extracted, dac bench, 30 fixed-seed samples a
 corner):
@@ -189,12 +200,11 @@ corner):
    * - Reach left over 20 mV and the own offset, mean less 3 sigma, worst of four
      - 0 mV
      - 6.62 mV
-     - 6.64 mV
-     - 6.28 mV
+     - 6.63 mV
+     - 6.26 mV
 
 The reach is 15.5 steps, about 34.3 mV either way. The part's own offset at the sign comparators, trip
-points included, is 2.35 to 2.54 mV sigma over the 30 samples of each corner (dac bench, CI run of commit
-a9fe081). The trim bench takes 2.6 mV.
+points included, is 2.35 to 2.55 mV sigma over the 30 samples of each corner (dac bench). The trim bench takes 2.6 mV.
 
 Performance
 -----------
@@ -219,11 +229,11 @@ Performance
      - 0.69 deg
      - 0.71 deg
      - 0.67 deg
-     - 3.05 deg (ss_cold)
+     - 3.03 deg (ff_hot)
    * - Boundary shift under 30 mV, 1 ns supply edges, edge swept over the cycle (ripple, extracted)
      - 3 deg
      - 0.35 deg
-     - 0.07 deg
+     - 0.075 deg
      - 0.40 deg
      - not run
    * - Power (conv, 150 mV, extracted)
@@ -259,20 +269,33 @@ Performance
    * - Phase ENOB, worst of 150, 250 and 400 mV tones (model)
      - 3.5 bit (stretch 3.8 at tt)
      - 3.996 bit
-     - 3.997 bit
-     - 3.995 bit
+     - 3.996 bit
+     - 3.996 bit
      - not run
    * - Model against transistors on the worst boundary error at 150 mV (conv, extracted, and model)
      - 1.5 deg
-     - 0.020 deg
-     - 0.021 deg
+     - 0.022 deg
+     - 0.022 deg
      - 0.002 deg
-     - 0.171 deg (ss_cold)
+     - 0.578 deg (ss_cold)
    * - Input noise, I and Q each, input-referred, 500 Hz to 1 GHz (model bench, ``.noise``, an estimate)
      -
      - 0.55 mV rms
      - 0.49 mV rms
      - 0.61 mV rms
+     -
+   * - Comparator noise at the node, each decision, over its integration time (model bench, ``.noise`` of the
+       input pair, an estimate)
+     -
+     - 0.37 mV rms
+     - 0.30 mV rms
+     - 0.45 mV rms
+     -
+   * - Boundary shift at 150 mV for a static 15 mV supply step, node levels and trip points (model)
+     -
+     - 0.0002 deg
+     - 0.0006 deg
+     - 0.0002 deg
      -
    * - Phase ENOB on transistors, 256 samples (conv, 150 mV, extracted)
      -
@@ -283,17 +306,28 @@ Performance
 
 The model's ENOB is taken on 8192 samples of a tone with the input noise above, the measured trip points,
 offsets, gains and weights, the DAC table at the calibrated codes, and the supply ripple of the specification
-on the node levels. Its worst tone is 150 mV at every corner. The transistor ENOB is that of the 256 samples of
-the conv bench's tone, printed for review. Input noise is about 0.2 deg rms at 150 mV. The comparators' own
-noise is not in the model, because ``.noise`` cannot see a clocked comparator.
+on the node levels and the comparators' trip points. Its worst tone is 150 mV at every corner. The transistor
+ENOB is that of the 256 samples of the conv bench's tone, printed for review. Input noise is about 0.2 deg rms
+at 150 mV. The comparators' own noise enters the model as an estimate: ``.noise`` of the input pair at the
+operating point of its integration phase, weighted over the comparator's own integration time (0.56 to
+1.14 ns), 0.30 to 0.45 mV rms at the node, about 0.1 deg at 150 mV. It leaves out the latch, the reset
+switches, kT/C noise and the folding of the clocked circuit's noise. The model's static supply term predicts
+boundary shifts under 0.001 deg, while the ripple bench measures 0.023 deg for the ripple's levels alone, its
+own resolution, and up to 0.40 deg with the ripple's edges, which the static term does not cover.
+
+The model agreement compares each conv session's transistors with a model built apart from the session's
+trim, with its own DAC table, own offsets and codes from the session's operating points and the session's trip
+points. In one mismatch sample at ss_cold the model picked the other code of a near tie on Q (16 against the
+trim search's 15), which gives the 0.578 deg.
 
 Power at ff_hot is close to 0.9 mW. The specification sets power at typical alone, where it is 0.61 mW. The
 bias is close to PTAT, so every branch but the trim reference carries about 45% more at ff_hot than at tt.
 
 The crossings of the ranges (``make crossed``, schematic blocks, recorded in the crossed-corner notes) meet
-every block row except the comparator common mode at 1.62 V and 85 C: the P2 and P6 nodes sit at 0.81 to
-0.82 V there, under the 0.9 V of the headroom table. The comparators still decide and hold there, and a conv
-session at ss, 1.62 V, 85 C gave no code fault and a worst boundary error of 0.72 deg.
+every block row. At 1.62 V and 85 C the P2 and P6 nodes sit at 0.81 to 0.82 V, where the comparator pair keeps
+43 mV (ss) and 54 mV (ff) of vgs over vth halfway through integration. Six mismatch samples at ss, 1.62 V,
+85 C (``make crossed-mismatch``, extracted array) gave no code fault, a worst boundary error of 2.83 deg, a model
+agreement within 0.098 deg and reach margins of 4.00 mV at the least.
 
 Blocks
 ------
@@ -359,7 +393,7 @@ Curves
 
 .. figure:: residual.png
 
-   Residual offset after trim against the injected offset, 252 cases at each corner (trim bench, CI run:
+   Residual offset after trim against the injected offset, 651 cases at each corner (trim bench, CI run:
    model with the logic, DAC tables from the extracted circuit).
 
 Logic
@@ -377,18 +411,18 @@ OpenSTA run with the flow's parasitics, one view at a time, 5% derate):
      - fast (ff_n40C_1v95)
    * - Setup slack at 8 MHz
      - 0 ns
-     - 40.835 ns
-     - 41.699 ns
+     - 40.656 ns
+     - 41.677 ns
    * - Hold slack
      - 0 ns
-     - 0.817 ns
-     - 0.190 ns
+     - 0.802 ns
+     - 0.178 ns
    * - Violations after detailed routing
      - 0
      - 0
      -
 
-It has 853 cells, 100 of them registers, in 7480 um2 of cell area on a 130.7 um square die. In the six
+It has 1609 cells, 162 of them registers, in 13165 um2 of cell area on a 173.8 um square die (flow notes). In the six
 nominal converter sessions (three corners, 150 and 400 mV) the encoder runs in Icarus through ngspice's d_cosim
 on the comparators' outputs, and its codes agree with the product decode in every sample
 (``encoder_mismatches`` 0). The mismatch sessions, judged on boundaries, power and agreement, run without it.
@@ -396,8 +430,8 @@ on the comparators' outputs, and its codes agree with the product decode in ever
 Not characterised
 -----------------
 
-- The comparators' own noise in the model, and the comparators' trip points at a moved supply (the model's
-  supply figure covers the node levels alone).
+- The comparators' latch, reset and kT/C noise and the folding of their clocked noise (the model's comparator
+  noise is the input pair's over its integration time, an estimate).
 - Mismatch in the model bench and the trim bench, which run at the nominal circuit of each corner. The trim
   bench covers the own offset at +-3 sigma (2.6 mV) instead.
-- The comparator common mode at 1.62 V and 85 C, a crossing of the ranges, misses the headroom table (above).
+- The comparators and the trim reference are simulated from their schematics; only the array is drawn.

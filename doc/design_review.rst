@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the specification, the plan and the
 locked rows, and who worked concrete cases through it. A second reading of the plan found five more cases
-(R1 to R5). The first cut was then reviewed on its schematic (FC1 to FC5), and the revised plan once more
-(RV1 to RV5). Each case below held for the design as it was when it was found. The last column names the test
+(R1 to R5). The first cut was then reviewed on its schematic (FC1 to FC5), the revised plan once more
+(RV1 to RV5), and the signed-off converter last (SR1, SR2 and SM1 to SM3). Each case below held for the design as it was when it was found. The last column names the test
 or run that covers it now; figures name their run and say schematic or extracted.
 
 First review
@@ -56,18 +56,18 @@ First review
      - Fails residual_offset
      - Step held at 2.21 mV and flat (FC1, RV1), own offset at the sign comparators 2.35 to 2.54 mV sigma (30 samples a corner), and
        the tone chosen from a scan of count error: 968.4 kHz (0.12105 of the clock), 0.38 mV of count error.
-     - Row ``residual_offset`` (trim bench, every corner): 252 calibrations in Verilator with the model of the
-       corner, its DAC table and own offsets from the transistors, over +-20 mV injected, +-3 sigma of own
-       offset, three tones and three start phases. Worst residual 1.46, 1.48 and 1.70 mV at tt, ss_cold and ff_hot (CI run of commit a9fe081), with no code on a rail. ``make tone-scan`` records the count error
-       against tone frequency. The error is nowhere flat, so the tone must come from the clock's crystal
-       (open item ``calibration_tone_lock``).
+     - Rows ``residual_offset`` and ``residual_offset_amplitudes`` (trim bench, every corner): calibrations in
+       Verilator with the model of the corner, its DAC table and own offsets from the transistors, over +-20 mV
+       injected, +-3 sigma of own offset, three tones and three start phases at 150 mV, with 250 and 400 mV
+       and the tone's +-5 Hz tolerance in 1 Hz steps among the cases (SR1). ``make tone-scan`` records the
+       count error against tone frequency.
    * - DR6
      - A first window 16 cycles after reset counts 64 samples of stuck d0 and d4 and leaves 7.9 mV.
      - Fails residual_offset in the product
      - A hold-off of 2048 cycles after reset.
      - Logic bench test ``sign_comparators_stuck_after_reset``: d0 and d4 held at 11, 00 and 10 for the
        first 80 cycles (10 us) give the same codes as the clean start. Row ``logic_bench``: 0 failures, and
-       ``calibration_time`` 1.804 ms (CI run of commit a9fe081).
+       ``calibration_time`` 2.578 ms (CI run of commit 71259c0).
    * - DR7
      - A settle time counted from 90% of a 1 ms ramp measures line regulation, and a strong-inversion
        beta multiplier with K = 4 has -3.5 to -2.8 dB of loop gain.
@@ -311,8 +311,12 @@ Findings of this work
      - At 1.62 V and 85 C the 18-unit nodes drop with the PTAT array current and sit at 0.81 to 0.82 V,
        below the 0.9 V of the headroom table.
      - Comparator margin at a crossing of the ranges
-     - Not fixed. The comparators still decide and hold there.
-     - ``make crossed``, recorded in the crossed-corner notes; open item ``headroom_hot_low_supply``.
+     - Fixed in the bench, not the circuit, because the 0.9 V was a stand-in taken at -20 C. The headroom
+       bench measures a comparator integrating at the lowest node common mode: the pair's vgs - vth and
+       vds - vdsat and the tail's vgs - vth halfway through integration. The pair keeps 42.8 mV of overdrive
+       at ss, 1.62 V, 85 C and 54.2 mV at ff, 1.62 V, 85 C.
+     - Row ``headroom`` (ss_cold). ``make crossed`` at commit b58d3a2 meets every row at every crossing, and
+       ``make review-headroom`` (P2 and P6 pulled to 591 mV) reads -45.2 mV, so the row misses there.
    * - W4
      - The first trim bench took 0.3 mV rms of input noise, but ``.noise`` of the whole core gives 0.50 to
        0.61 mV rms input-referred, mostly from the transconductors' tails and gate-line diodes and the array
@@ -356,3 +360,71 @@ Findings of this work
        fault now fails that row on the transconductor alone.
      - Row ``gm_offset`` (every corner) and the planted fault ``gm_folding_resistor_strip_missing``: 65.6,
        57.2 and 76.9 mV at tt, ss_cold and ff_hot (``signoff sim`` on the patched copy).
+
+Review of the signed-off converter
+----------------------------------
+
+After both configurations signed off, the landed netlists, benches, layout script, logic and documents were
+read again, and the calibration was run in Icarus around the phase model in a copy. Two cases were serious
+(SR1, SR2), and three minor points (SM1 to SM3) each came with a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - SR1
+     - The datasheet allowed a calibration tone of 150 mV or more, but the trim bench ran 150 mV alone. A count
+       of 2048 samples is worth A pi / 2048 of input offset, 0.61 mV at 400 mV, and at 400 mV 4 of 84
+       calibrations left more than 2 mV (worst 2.26 mV).
+     - Fails residual_offset on a tone the datasheet allows
+     - Each window counts whole tone periods on its own path's sign bit, from one rising edge to another: 248
+       periods for bits 4 to 2, 496 for bits 1 and 0 and the neighbour, with a cycle limit so that no tone
+       cannot hang the search. Near simple fractions of the clock the sampled phases form a comb that no window
+       resolves (23/190 of the clock, 21 Hz above the tone, left 3.11 to 4.83 mV at 400 mV), so the datasheet
+       holds the tone to 968.4 kHz +-5 Hz from the clock's crystal, 150 to 400 mV.
+     - Rows ``residual_offset`` (150 mV) and ``residual_offset_amplitudes`` (250 and 400 mV), trim bench at
+       every corner, with the tone swept over +-5 Hz in 1 Hz steps at each amplitude: at 150 mV 1.31, 1.31 and 1.25 mV, at 250 and 400 mV 1.58, 1.57 and 1.58 mV at tt, ss_cold and
+       ff_hot (CI run of commit 71259c0). Row
+       ``calibration_time`` at the slowest allowed tone, 2.578 ms. The logic bench's no-tone case ends on
+       the cycle limits. ``make tone-scan`` records the count error against tone frequency.
+   * - SR2
+     - conv fed its model with the session's own operating points, trip points and trim codes, so agree_deg
+       compared the same numbers and differed only by the 1 MHz response. The model that the enob rows use,
+       with its own codes, was never compared with the transistors.
+     - model_agreement could not fail
+     - Each conv session builds the model apart from its trim: its DAC table and own offsets from twelve
+       operating points, the codes those pick, and the gains, weights and offsets at those codes. The trip
+       points stay the session's own, which the specification adds to the transistor boundaries as well.
+       agree_deg is that model's worst boundary error against the transistors'.
+     - Rows ``model_agreement`` and ``model_agreement_mismatch``: 0.022, 0.022 and 0.002 deg nominal at tt, ss_cold
+       and ff_hot, and 0.578 deg at the worst of the 18 mismatch sessions (ss_cold, sample 2, where the model
+       took Q code 16 of a near tie against the trim search's 15), CI run of commit 71259c0. Unit test
+       ``test_a_moved_trip_point_moves_the_agreement_by_its_asin``: a trip point moved by dv moves the model's
+       boundary, and the agreement, by asin(dv / A).
+   * - SM1
+     - The trim bench took ff_hot's input noise (0.65 mV) at every corner, but less noise dithers the count
+       less and leaves more residual.
+     - Residual judged with too much noise at tt and ss_cold
+     - The trim bench takes the least of the three corners' ``.noise`` estimates, 0.49 mV (ss_cold, model
+       bench, CI run of commit 35dfddd), at every corner.
+     - Rows ``residual_offset`` and ``residual_offset_amplitudes`` as in SR1.
+   * - SM2
+     - The tone-tolerance item quoted noise-free count errors, while with noise one tone of 51 within +-500 Hz
+       left 1.88 mV.
+     - The stated tolerance was not held by the bench
+     - The tolerance is now a datasheet operating condition, +-5 Hz, and the trim bench sweeps it in 1 Hz steps
+       at 150, 250 and 400 mV. ``make tone-scan`` now counts with 0.49 mV of noise.
+     - Trim bench as in SR1, and ``make tone-scan`` at commit 8ee3ad3 (recorded in the calibration-tone notes).
+   * - SM3
+     - The 1.62 V, 85 C crossing, where P2 and P6 sit at 0.81 V, was run without mismatch.
+     - Mismatch at a crossing of the ranges
+     - Six samples of conv and of the dac bench at ss, 1.62 V, 85 C. The headroom bench now measures the
+       comparator pair's own margins at the lowest node (W3).
+     - ``make crossed-mismatch`` on commit aed0ce4: worst boundary error 2.83 deg, model agreement 0.098 deg,
+       no code fault, reach margins 4.00 mV at the least (crossed-corner notes). ``make crossed`` at commit
+       b58d3a2 meets every block row at every crossing.

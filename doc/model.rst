@@ -122,9 +122,10 @@ edges, which move the flips through the regeneration and the node settling, are 
 Results
 -------
 
-Figures from ``signoff sim signoff/tanphi.toml model --corner CORNER`` at commit 9090b6f, nominal (no mismatch
-sample), model fed by the extracted array and schematic blocks. The comparator rows come from the comparators
-alone, on their schematic. The runs shared the machine with other work, so CPU times vary by about 50%.
+Figures from the model bench in the CI run of commit 71259c0 (``.ci/run`` in a fresh clone), nominal (no
+mismatch sample), model fed by the extracted array and schematic blocks. The comparator rows come from the
+comparators alone, on their schematic. The first runs of the two comparator terms (``signoff sim
+signoff/tanphi.toml model`` at commit 9090b6f) printed the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -182,13 +183,13 @@ alone, on their schematic. The runs shared the machine with other work, so CPU t
      - 0.00059 deg (0.00067, 0.00013)
      - 0.00019 deg (0.00015, 0.00009)
    * - CPU time of the comparators alone
-     - 16 s
-     - 14 s
+     - 25 s
+     - 29 s
      - 25 s
    * - CPU time of the bench
-     - 164 s
-     - 187 s
-     - 212 s
+     - 215 s
+     - 241 s
+     - 214 s
 
 Against the CI run of commit 35dfddd, which had neither comparator term, the worst ENOB fell by 0.0004,
 0.0002 and 0.0001 bit at tt, ss_cold and ff_hot. ``supply_max_mv_per_v`` now holds the whole supply term, and

@@ -8,6 +8,56 @@ Python benches) unless a section says otherwise. A run that shares the machine w
 session about 1.7 times slower than the machine of the later sections (runs up to commit a9fe081); times are
 compared within a section, not across.
 
+Sign-off with the specification closed
+--------------------------------------
+
+``.ci/run`` of commit 71259c0, which adds the comparator terms to the model bench, the independent model to
+every conv session at 150 mV, calibration windows of whole tone periods with 651 cases in the trim bench, and
+the headroom bench's comparator, took 62.1 minutes of wall time and 453.4 CPU-minutes (``/usr/bin/time``) in a
+fresh clone with an empty HOME, on the machine of the next section. Both configurations ended in
+``SIGNOFF PASS``. For its first ten minutes the machine also ran ``make crossed-mismatch`` on three cores.
+CPU-minutes a bench, polled from ``/proc`` as in the next section:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - 54074ae
+     - 71259c0
+     - What changed
+   * - conv
+     - 263.2
+     - 266.8
+     - Twelve operating points a session at 150 mV for the independent model
+   * - ripple
+     - 83.6
+     - 73.9
+     - Nothing; the difference is the machine's
+   * - dac
+     - 65.3
+     - 49.1
+     - Nothing that runs differently (the step table's arithmetic moved into a function of its own)
+   * - model
+     - 9.8
+     - 11.2
+     - The comparators alone, on three supplies, and their ``.noise``
+   * - trim
+     - 8.4
+     - 11.5
+     - 651 calibrations in place of 252
+   * - flow
+     - 9.2
+     - 12.9
+     - 1609 cells in place of 853
+   * - every other bench, and the faults
+     - 22.5
+     - 23.0
+     -
+
+The tone of the tt session took 1.679 s of CPU a cycle, against 1.935 s at commit 54074ae on the same kind of
+machine with the same tone, so runs on this kind of machine differ by about 15% on their own. The CI bound
+(75 minutes here) leaves 13 minutes.
+
 Sign-off on the slower machine
 ------------------------------
 

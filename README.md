@@ -20,14 +20,14 @@ tanphi_ref  --> DACs
 The whole converter is built on transistors and closed over the corners and the mismatch set, and the mirror
 array with its loads is drawn in Magic, extracted and simulated back inside the converter. The logic beside it
 (`rtl/`: the encoder and the start-up calibration) runs under cocotb around the phase model (in Icarus for the
-logic bench, in Verilator for the trim bench's 252 calibrations), inside the nominal converter sessions in
+logic bench, in Verilator for the trim bench's 651 calibrations), inside the nominal converter sessions in
 Icarus through ngspice's d_cosim, and through the stock OpenROAD flow on sky130hd. The phase
 model takes its parameters from transistor simulations of each corner (`doc/model.rst`).
 
 ## Results
 
 Figures from the `signoff run` of each configuration that `.ci/run` made in a fresh clone of commit
-54074ae (63.3 minutes on 8 cores; `doc/performance.rst` sets them beside those of commit 663c04c). The converter benches (conv, ripple, dac, comp, array, headroom, model,
+71259c0 (62.1 minutes on 8 cores; `doc/performance.rst` keeps the run times of earlier commits). The converter benches (conv, ripple, dac, comp, array, headroom, model,
 trim) simulate the extracted array with the other blocks from their schematics; the block benches (bias,
 startup, ref_loop) are schematic alone. Limits are the specification's.
 
@@ -39,9 +39,9 @@ startup, ref_loop) are schematic alone. Limits are the specification's.
 | boundary_error_mismatch: the same over 6 fixed-seed samples a corner | 10 deg | 3.030 deg | ff_hot, sample 3 | extracted array |
 | boundary_error_stretch (gates nothing) | 6 deg | 3.030 deg | ff_hot, sample 3 | extracted array |
 | ripple_shift: boundary shift under a 30 mV, 1 ns-edge supply ripple (comparators 0 and 4) | 3 deg | 0.398 deg | ff_hot | extracted array |
-| residual_offset: I and Q offset after trim of +-20 mV, 252 cases | 2 mV | 1.70 mV | ff_hot | model with the logic, DAC table extracted |
-| calibration_time on a 150 mV tone | 3 ms | 1.804 ms | tt | logic bench |
-| enob: phase ENOB, 150 to 400 mV | 3.5 bit | 3.996 bit | ff_hot, 150 mV | model |
+| residual_offset: I and Q offset after trim of +-20 mV, 329 cases at 150 mV | 2 mV | 1.31 mV | tt | model with the logic, DAC table extracted |
+| calibration_time on the slowest allowed 150 mV tone | 3 ms | 2.578 ms | tt | logic bench |
+| enob: phase ENOB, 150 to 400 mV | 3.5 bit | 3.996 bit | tt, 150 mV | model |
 | enob_stretch (gates nothing) | 3.8 bit at tt | 3.996 bit | tt | model |
 | power at typical | 0.9 mW | 0.614 mW | tt | extracted array |
 | model_agreement: model against transistors on the worst boundary error | 1.5 deg | 0.022 deg | tt | model and extracted array |
@@ -52,8 +52,8 @@ startup, ref_loop) are schematic alone. Limits are the specification's.
 | logic_bench: failed checks of the cocotb bench | 0 | 0 | | logic bench |
 | logic_reset: unknown outputs after reset | 0 | 0 | | Icarus |
 | flow_routed: violations after detailed routing | 0 | 0 | | OpenROAD flow |
-| flow_setup_slack at 8 MHz, 5% derate | 0 ns | 40.835 ns | slow view | OpenROAD flow, own STA |
-| flow_hold_slack, 5% derate | 0 ns | 0.190 ns | fast view | OpenROAD flow, own STA |
+| flow_setup_slack at 8 MHz, 5% derate | 0 ns | 40.656 ns | slow view | OpenROAD flow, own STA |
+| flow_hold_slack, 5% derate | 0 ns | 0.178 ns | fast view | OpenROAD flow, own STA |
 
 Both configurations end in `SIGNOFF PASS`: every row of `signoff/tanphi.toml` is met and its three planted
 faults (a swapped OTA in the trim reference, a missing strip of a transconductor's folding resistor, caught by
@@ -65,8 +65,9 @@ The project's own rows, from the same run:
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
 | ripple_shift_pairs: the same shift for comparators 1 to 3 and 5 to 7 | 3 deg | 0.352 deg | tt, pair 3 | extracted array |
-| model_agreement_mismatch: the model's agreement in every mismatch session | 1.5 deg | 0.172 deg | ss_cold, sample 6 | model and extracted array |
-| residual_drift (stretch): calibrated codes judged at the opposite temperature | 2 mV | 1.69 mV | ff_hot | model with the logic, DAC table extracted |
+| model_agreement_mismatch: the model's agreement in every mismatch session | 1.5 deg | 0.578 deg | ss_cold, sample 2 | model and extracted array |
+| residual_offset_amplitudes: residual after trim on 250 and 400 mV tones, tolerance swept | 2 mV | 1.58 mV | tt | model with the logic, DAC table extracted |
+| residual_drift (stretch): calibrated codes judged at the opposite temperature | 2 mV | 1.40 mV | ss_cold | model with the logic, DAC table extracted |
 | trim_step: DAC step, input-referred | 2.0 to 2.4 mV | 2.211 to 2.215 mV | every corner | extracted array |
 | trim_step_temperature: the same at -20 and 85 C | 2.0 to 2.4 mV | 2.210 to 2.215 mV | every corner | extracted array |
 | trim_step_spread_i, _q: sigma over mean, 30 samples | 1 % | 0.88 % | ss_cold, I | extracted array |
@@ -75,7 +76,7 @@ The project's own rows, from the same run:
 | trim_step_drift (stretch): step change from -20 to 85 C | 0.7 % | 0.080 % | ss_cold | extracted array |
 | comparator_holds: q or qb moving during reset, every comparator at its node's level | 0 | 0 | every corner | extracted array |
 | comparator_decides: 1 mV and 500 mV decisions read wrong | 0 | 0 | every corner | extracted array |
-| headroom: least device margin at 400 mV | 0 mV | 132.9 mV | ss_cold | extracted array |
+| headroom: least device margin at 400 mV (comparator pair: vgs - vth halfway through integration) | 0 mV | 63.2 mV | ss_cold | extracted array |
 | gm_offset: transconductor input offset, I and Q | 1 mV | under 1e-8 mV | every corner | schematic |
 | bias_started: current after each ramp against the conducting point | 10 % | 0.0001 % | ss_cold | schematic |
 | bias_reference: conducting reference current | 2.5 uA | 3.83 uA | ss_cold | schematic |
@@ -84,11 +85,10 @@ The project's own rows, from the same run:
 | ref_loop_phase_margin, ref_loop_gain_margin | 45 deg, 10 dB | 64.0 deg, 13.8 dB | ss_cold | schematic |
 | trim_polarity: trim codes ending on a rail | 0 | 0 | every corner | extracted array |
 
-`signoff/pending` still lists four items of the project's own, which no row judges: the model leaves out the
-comparators' own noise and their trip points at a moved supply; the comparator common mode misses the headroom
-table at 1.62 V and 85 C, a crossing of the ranges outside the sign-off corners (`make crossed`); the
-calibration tone must keep its ratio to the clock, because its count error is nowhere flat in frequency; and a
-conv session's tone costs more CPU than its budget.
+`signoff/pending` lists the comparator and the trim reference, which are not drawn yet, so their locked rows
+(`trip_offset_drawn`, `ref_phase_margin_drawn`) wait with their layout scripts. It also lists one item of the
+project's own, which no row judges: a conv session's tone costs more CPU than its budget (1.68 s a cycle at tt
+in the run above, against 1.0 s).
 
 ## Tools
 
