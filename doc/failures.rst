@@ -79,6 +79,13 @@ Converter bench
   operation. Fix: those runs make two decisions a period apart and read the second. The nominal trip points
   fell to within 0.1 mV of zero (``signoff sim signoff/tanphi.toml conv --corner tt --schematic``), and the
   session's CPU time rose from 155 to 217 s.
+- **Model agreement that could not fail.** The conv session fed its model with its own operating points, trip
+  points and trim codes, and took the transistor boundaries with the same trip points, so ``agree_deg`` only
+  measured the 1 MHz response (0.002 to 0.021 deg nominal, 0.172 deg at worst over the mismatch sessions in
+  the CI run of commit 35dfddd). Fix: the session builds the model apart from its trim, with the DAC table,
+  own offsets and codes from twelve operating points, as the model bench does. In the CI run of commit
+  71259c0 the model then took the other code of a near tie in one mismatch session, and agreement there read
+  0.578 deg.
 
 Layout
 ------

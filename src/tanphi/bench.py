@@ -79,6 +79,16 @@ def environment(name):
     return value
 
 
+def write_deck(path, title, includes, lines):
+    """A deck for this corner: a title line, the kit's header, the given includes and lines, then .end."""
+    path.write_text("\n".join([
+        f"* {title}, {os.environ.get('SIGNOFF_CORNER', 'no corner')}",
+        f".include {environment('SIGNOFF_HEADER')}",
+        *[f".include {name}" for name in includes],
+        *lines, ".end", ""]))
+    return path
+
+
 @dataclass
 class Static:
     """A decision from a static input: the word and the projections at the clock edge."""
@@ -229,15 +239,9 @@ class Converter:
         self.with_logic = True
 
     def _deck(self, name, lines):
-        deck = self.folder / name
-        deck.write_text("\n".join([
-            f"* converter session, {os.environ.get('SIGNOFF_CORNER', 'no corner')}",
-            f".include {environment('SIGNOFF_HEADER')}",
-            f".include {self.extracted if name == START_DECK else self.netlist}",
-            f".include {self.root / 'spice/tanphi_core.spice'}",
-            f".include {self.root / 'benches/converter.sp'}",
-            *lines, ".end", ""]))
-        return deck
+        cells = self.extracted if name == START_DECK else self.netlist
+        return write_deck(self.folder / name, "converter session",
+                          [cells, self.root / "spice/tanphi_core.spice", self.root / "benches/converter.sp"], lines)
 
     def check_alive(self, voltages):
         """A bias left in its zero-current state leaves every projection node at VDD."""

@@ -1,6 +1,5 @@
 import ctypes
 import math
-import os
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,7 +8,7 @@ import numpy as np
 
 from . import dac, model, phase
 from .bench import (BOUNDARY_AMPLITUDE, GATE_LINES, PROJECTIONS, STATIC_EDGE, STATIC_OPTIONS, STATIC_READ, STATIC_STEP,
-                    STATIC_STEP_CAP, command, environment)
+                    STATIC_STEP_CAP, command, environment, write_deck)
 from .dac import DacBench
 from .ngspice import SimulationError
 from .phase import COMPARATORS, SECTOR_DEG, MeasurementError
@@ -402,13 +401,7 @@ class ModelBench(DacBench):
     # ---- COMPARATORS ALONE ---------------------------------------------------------------------------
 
     def comparator_deck(self, name, lines):
-        deck = self.folder / name
-        deck.write_text("\n".join([
-            f"* comparators alone, {os.environ.get('SIGNOFF_CORNER', 'no corner')}",
-            f".include {environment('SIGNOFF_HEADER')}",
-            f".include {self.netlist}",
-            *lines, ".end", ""]))
-        return deck
+        return write_deck(self.folder / name, "comparators alone", [self.netlist], lines)
 
     def comparators(self, commons):
         """Load one comparator for each class of LEVEL_CLASSES on each supply of COMPARATOR_SUPPLIES, driven as in
