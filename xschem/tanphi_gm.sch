@@ -208,10 +208,9 @@ C {devices/lab_pin.sym} 720 -30 0 1 {name=l49 sig_type=std_logic lab=f2}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l50 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l51 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 450 180 0 0 {name=RS
-W=1
-L=77
-model=res_high_po
+C {sky130_fd_pr/res_high_po_1p41.sym} 450 180 0 0 {name=RS
+L=109.04
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 450 150 0 1 {name=l53 sig_type=std_logic lab=s1}
@@ -257,7 +256,9 @@ T {lvt 160/2: low Vgs leaves the tail 0.15 V
 at a 0.7 V gate (ss, -20 C), and 320 um2 a device
 keeps the pair's offset near 0.3 mV each} 260 -30 0 0 0.2 0.2 {}
 T {R_s about 25k: with the body effect of the pair
-the input sees 33k (1.15 R_s + 2/gm)} 510 160 0 0 0.2 0.2 {}
+the input sees 33k (1.15 R_s + 2/gm). One strip
+1.41 um wide, the trim reference's width, so the
+trim step tracks the gain (25.39k as at W = 1)} 510 160 0 0 0.2 0.2 {}
 T {20 uA tails, 4 units each. L = 8: a tail
 error d reaches the input as d R_s / 2, so
 the tails need the area (0.4 mV each)} 260 370 0 0 0.2 0.2 {}

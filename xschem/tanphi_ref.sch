@@ -180,28 +180,25 @@ spiceprefix=X
 C {devices/lab_pin.sym} 920 -870 0 1 {name=l36 sig_type=std_logic lab=e2}
 C {devices/lab_pin.sym} 880 -840 0 0 {name=l37 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 -810 0 1 {name=l38 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 900 -680 0 0 {name=R0
-W=1
-L=93
-model=res_high_po
+C {sky130_fd_pr/res_high_po_1p41.sym} 900 -680 0 0 {name=R0
+L=131.61
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 900 -710 0 1 {name=l39 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 900 -650 0 1 {name=l40 sig_type=std_logic lab=e2}
 C {devices/lab_pin.sym} 880 -680 0 0 {name=l41 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 900 -520 0 0 {name=R1A
-W=1
-L=1025
-model=res_high_po
+C {sky130_fd_pr/res_high_po_1p41.sym} 900 -520 0 0 {name=R1A
+L=1446.14
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 900 -550 0 1 {name=l42 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 900 -490 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 880 -520 0 0 {name=l44 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 900 -360 0 0 {name=R1B
-W=1
-L=1005
-model=res_high_po
+C {sky130_fd_pr/res_high_po_1p41.sym} 900 -360 0 0 {name=R1B
+L=1417.87
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 900 -390 0 1 {name=l45 sig_type=std_logic lab=b}
@@ -213,11 +210,16 @@ V_EB moves about 1 % over process and 1.9 mV/K.
 R0 carries V_T ln 8 (PTAT), R1A and R1B carry V_EB
 (CTAT). The sum over R1 is about 1.28 V, where the
 two slopes cancel, and every resistor is res_high_po
-at W = 1 like R_s of the transconductor, so the
+1.41 um wide like R_s of the transconductor, so the
 DAC step (unit current times R_s + 2/gm) follows
 neither temperature nor the resistor corner.
 R0 and R1 were set on the dac bench's step at -20,
-27 and 85 C (flat to 0.1 %, 2.21 mV at every corner).
+27 and 85 C (flat to 0.1 %, 2.21 mV at every corner)
+at W = 1, which the kit cannot draw. At 1.41 um each
+keeps its resistance at tt and 27 C within 0.003 %:
+R0 is one strip of 131.61 um, R1A eleven of 130.37
+and R1B eleven of 127.8 in series, and each length
+here adds the ten inner contact pairs (11.07 um).
 R1A is 2 % longer than R1B. With both PNPs off the
 resistors alone then put A above B, so the OTA drives
 the current up: with equal R1 a state with 0.59 V on
