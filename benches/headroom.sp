@@ -8,6 +8,10 @@ Headroom of the signal path at the largest input
 * each input device has vgs above vth and vds above vdsat, and the clocked tail has vgs above vth. The tail
 * runs in triode as a switch, so its vds counts only through the pair's vgs. The overdrive falls with the
 * common mode, so the lowest node sets it.
+*
+* The comparator may be extracted, whose devices are renumbered fingers with drain and source in either order,
+* so tanphi.headroom fills in the probe's devices (@...@) from the netlist: vgs and vds from the node voltages
+* and vth and vdsat from each finger.
 
 .include ../spice/tanphi_core.spice
 .include converter.sp
@@ -57,8 +61,8 @@ foreach phase 0 90
     alter @vq_n[sin] = [ 0.2 0 1e6 0 0 0 ]
     save v(vdd) v(probe_cm) v(xprobe.midn) v(xprobe.midp)
     save v(xcore.p0p) v(xcore.p0n) v(xcore.p1p) v(xcore.p1n) v(xcore.p2p) v(xcore.p2n) v(xcore.p3p) v(xcore.p3n) v(xcore.p4p) v(xcore.p4n) v(xcore.p5p) v(xcore.p5n) v(xcore.p6p) v(xcore.p6n) v(xcore.p7p) v(xcore.p7n)
-    save @m.xprobe.xminp.msky130_fd_pr__nfet_01v8[vgs] @m.xprobe.xminp.msky130_fd_pr__nfet_01v8[vth] @m.xprobe.xminp.msky130_fd_pr__nfet_01v8[vds] @m.xprobe.xminp.msky130_fd_pr__nfet_01v8[vdsat] @m.xprobe.xminn.msky130_fd_pr__nfet_01v8[vgs] @m.xprobe.xminn.msky130_fd_pr__nfet_01v8[vth] @m.xprobe.xminn.msky130_fd_pr__nfet_01v8[vds] @m.xprobe.xminn.msky130_fd_pr__nfet_01v8[vdsat]
-    save @m.xprobe.xmtail.msky130_fd_pr__nfet_01v8[vgs] @m.xprobe.xmtail.msky130_fd_pr__nfet_01v8[vth]
+    save v(probe_p) v(probe_n) v(probe_clk) v(xprobe.tail)
+    @probe_saves@
     save @m.xcore.xgm_i.xmt1.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xgm_i.xmt1.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xgm_i.xmt2.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xgm_i.xmt2.msky130_fd_pr__nfet_01v8[vdsat]
     save @m.xcore.xgm_q.xmt1.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xgm_q.xmt1.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xgm_q.xmt2.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xgm_q.xmt2.msky130_fd_pr__nfet_01v8[vdsat]
     save @m.xcore.xgm_i.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcore.xgm_i.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xcore.xgm_i.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcore.xgm_i.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
@@ -97,9 +101,9 @@ foreach phase 0 90
 
   * Comparator pair halfway through integration
   if $phase = 90
-    let overdrive = min(@m.xprobe.xminp.msky130_fd_pr__nfet_01v8[vgs] - @m.xprobe.xminp.msky130_fd_pr__nfet_01v8[vth], @m.xprobe.xminn.msky130_fd_pr__nfet_01v8[vgs] - @m.xprobe.xminn.msky130_fd_pr__nfet_01v8[vth])
-    let saturation = min(@m.xprobe.xminp.msky130_fd_pr__nfet_01v8[vds] - @m.xprobe.xminp.msky130_fd_pr__nfet_01v8[vdsat], @m.xprobe.xminn.msky130_fd_pr__nfet_01v8[vds] - @m.xprobe.xminn.msky130_fd_pr__nfet_01v8[vdsat])
-    let switch = @m.xprobe.xmtail.msky130_fd_pr__nfet_01v8[vgs] - @m.xprobe.xmtail.msky130_fd_pr__nfet_01v8[vth]
+    let overdrive = @pair_overdrive@
+    let saturation = @pair_saturation@
+    let switch = @tail_switch@
     * Where the drains have not fallen to VDD/2 by 3.9 ns, the margins are read there.
     let drains = (v(xprobe.midn) + v(xprobe.midp)) / 2 - (time ge 3.9e-9) * v(vdd)
     let half = v(vdd)[0] / 2

@@ -1,6 +1,7 @@
 import pytest
 
-from tanphi.netlist import idle_device, logical_lines, read_subcircuit, subcircuit, without_idle_devices
+from tanphi.netlist import (fingers, idle_device, logical_lines, read_subcircuit, subcircuit, transistors,
+                            without_idle_devices)
 from tanphi.phase import MeasurementError
 
 NETLIST = """* two cells
@@ -73,3 +74,38 @@ def test_idle_devices_stand_in_with_their_draw(tmp_path):
     assert devices[0].endswith("w=1.5 l=8") and devices[3].endswith("l=172.77")
     with pytest.raises(MeasurementError):
         without_idle_devices(tmp_path / "missing.spice", target)
+
+
+# A comparator's input pair as an extraction gives it: renumbered fingers, one with drain and source swapped
+COMPARATOR = """.subckt tanphi_comp VDD VSS clk inp inn q qb
+X3 midn inp tail VSS sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.6 as=0.6 ps=5.2 w=2.5 l=1
+X11 tail inp midn VSS sky130_fd_pr__nfet_01v8 ad=0.6 pd=5.2 as=0.3 ps=2.6 w=2.5 l=1
+X12 midp inn tail VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1
+X4 tail clk VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
+X5 midn clk VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+C0 inp VSS 1f
+.ends
+"""
+
+
+def test_transistors_are_listed_in_lower_case():
+    found = transistors(logical_lines(COMPARATOR))
+    assert [name for name, *_ in found] == ["x3", "x11", "x12", "x4", "x5"]
+    assert found[0][1] == ["midn", "inp", "tail", "vss"]
+    assert found[4][2] == "sky130_fd_pr__pfet_01v8"
+
+
+def test_fingers_are_found_in_either_orientation():
+    lines = logical_lines(COMPARATOR)
+    assert fingers(lines, "inp", ("midn", "tail")) == [("x3", "sky130_fd_pr__nfet_01v8"),
+                                                       ("x11", "sky130_fd_pr__nfet_01v8")]
+    assert fingers(lines, "INN", ("tail", "midp")) == [("x12", "sky130_fd_pr__nfet_01v8")]
+    assert fingers(lines, "clk", ("tail", "VSS")) == [("x4", "sky130_fd_pr__nfet_01v8")]
+
+
+def test_a_missing_finger_fails():
+    lines = logical_lines(COMPARATOR)
+    with pytest.raises(MeasurementError):
+        fingers(lines, "inp", ("midp", "tail"))
+    with pytest.raises(MeasurementError):
+        fingers(lines, "clk", ("outn", "VDD"))

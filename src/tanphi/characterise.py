@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import dac, model, phase
+from . import dac, model, netlist, phase
 from .bench import (BOUNDARY_AMPLITUDE, GATE_LINES, PROJECTIONS, STATIC_EDGE, STATIC_OPTIONS, STATIC_READ, STATIC_STEP,
                     STATIC_STEP_CAP, command, environment, write_deck)
 from .dac import DacBench
@@ -55,8 +55,8 @@ LEVEL_AGREEMENT = 1e-3  # V
 # (two classes on one step of the bisection, the third 2.7 uV off at tt). With reltol 1e-4 every class rises
 # with the supply by one or two steps.
 COMPARATOR_OPTIONS = f"{STATIC_OPTIONS} reltol=1e-4"
-LATCH_DEVICES = ("xmlatn", "xmlatp")  # cross-coupled NMOS, sources on midn and midp
-LATCH_MODEL = "msky130_fd_pr__nfet_01v8"
+# Cross-coupled NMOS of the latch as drain, gate and source, found by their nets in the comparator's netlist
+LATCH_SIDES = (("outn", "outp", "midn"), ("outp", "outn", "midp"))
 
 
 # ---- RESPONSE ARITHMETIC --------------------------------------------------------------------------------
@@ -450,12 +450,16 @@ class ModelBench(DacBench):
                                             if not name.startswith(driven)))
 
         # The nominal group's latch devices give the integration phase
+        comparator = netlist.read_subcircuit(self.netlist, "tanphi_comp")
+        latches = [(side, *netlist.fingers(comparator, gate, (drain, source))[0])
+                   for side, (drain, gate, source) in enumerate(LATCH_SIDES)]
         self.latch_waves = {}
         for k in range(len(LEVEL_CLASSES)):
             instance = f"xcomp_nominal_{k}"
-            for device, source, gate in zip(LATCH_DEVICES, ("midn", "midp"), ("outp", "outn")):
-                self.latch_waves[(k, device)] = (f"{instance}.{gate}", f"{instance}.{source}",
-                                                 f"@m.{instance}.{device}.{LATCH_MODEL}[vth]")
+            for side, device, model_name in latches:
+                _, gate, source = LATCH_SIDES[side]
+                self.latch_waves[(k, side)] = (f"{instance}.{gate}", f"{instance}.{source}",
+                                               f"@m.{instance}.{device}.m{model_name}[vth]")
         saved = [f"v(q_{group}_{k})" for group in COMPARATOR_SUPPLIES for k in range(len(LEVEL_CLASSES))]
         saved += ["v(clk_nominal)"] + [f"v({gate}) v({source}) {threshold}"
                                        for gate, source, threshold in self.latch_waves.values()]
@@ -490,8 +494,8 @@ class ModelBench(DacBench):
         found = []
         for k in range(classes):
             gaps, thresholds = [], []
-            for device in LATCH_DEVICES:
-                gate, source, threshold = self.latch_waves[(k, device)]
+            for side in range(len(LATCH_SIDES)):
+                gate, source, threshold = self.latch_waves[(k, side)]
                 gaps.append(values[gate] - values[source] - values[threshold])
                 thresholds.append(values[threshold])
             found.append(integration_time(values["time"], values["clk_nominal"], self.vdd, gaps, thresholds))

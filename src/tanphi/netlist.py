@@ -31,6 +31,29 @@ def read_subcircuit(path, name):
     return subcircuit(logical_lines(path.read_text()), name)
 
 
+def transistors(lines):
+    """(instance, [drain, gate, source, body], model) of each kit MOSFET in the lines of a subcircuit, names in
+    lower case, as ngspice knows them."""
+    found = []
+    for line in lines:
+        words = line.split()
+        if len(words) >= 6 and words[0][0] in "xX" and "fet" in words[5].lower():
+            found.append((words[0].lower(), [net.lower() for net in words[1:5]], words[5].lower()))
+    return found
+
+
+def fingers(lines, gate, ends):
+    """(instance, model) of every transistor of a subcircuit with its gate on gate and its drain and source on the
+    two nets of ends, in either order: an extraction splits a device into its fingers, renumbers them and does
+    not know which diffusion is the drain."""
+    wanted = sorted(net.lower() for net in ends)
+    found = [(name, model) for name, (drain, grid, source, _), model in transistors(lines)
+             if grid == gate.lower() and sorted((drain, source)) == wanted]
+    if not found:
+        raise MeasurementError(f"no transistor with its gate on {gate} between {ends[0]} and {ends[1]}")
+    return found
+
+
 def idle_device(line):
     """True for a kit MOSFET whose four terminals are all on one net, as the array's ring dummies are: no
     current flows in it and each of its capacitances joins that net to itself, so it leaves every node equation
