@@ -17,13 +17,18 @@ view.max_hier()
 # A ruler of zero length carries the caption, which KLayout draws at screen size below the layout.
 box = view.active_cellview().cell.dbbox()
 caption = lay.Annotation()
-caption.p1 = caption.p2 = db.DPoint(box.left, box.bottom - 6)
-caption.fmt = (f"tanphi_array, {box.width():.0f} x {box.height():.0f} um: build/tanphi_array.gds from "
-               "make layout, drawn by make layout-figure")
+caption.p1 = caption.p2 = db.DPoint(box.left, box.bottom - 0.04 * max(box.width(), box.height()))
+name = view.active_cellview().cell.name
+caption.fmt = (f"{name}, {box.width():.1f} x {box.height():.1f} um: build/{name}.gds from make layout, "
+               "drawn by make layout-figure")
 caption.style = lay.Annotation.StyleLine
 caption.outline = lay.Annotation.OutlineDiag
 caption.xlabel_xalign = lay.Annotation.AlignLeft
 view.insert_annotation(caption)
 
-view.zoom_box(db.DBox(box.left - 2, box.bottom - 12, box.right + 2, box.top + 2))
-view.save_image(png, 1000, 720)
+# The image keeps the layout's aspect, 1000 pixels on its longer side
+margin = 0.02 * max(box.width(), box.height())
+view.zoom_box(db.DBox(box.left - margin, box.bottom - 5 * margin, box.right + margin, box.top + margin))
+wide = box.width() + 2 * margin >= box.height() + 6 * margin
+ratio = (box.height() + 6 * margin) / (box.width() + 2 * margin)
+view.save_image(png, 1000 if wide else int(1000 / ratio), int(1000 * ratio) if wide else 1000)

@@ -33,8 +33,9 @@ xcomp6 VDD VSS clk_comp p6p p6n d6 db6 tanphi_comp
 xcomp7 VDD VSS clk_comp p7p p7n d7 db7 tanphi_comp
 
 * WIRE LOADS
-* Estimates for the routing outside the drawn array, at 0.1 fF/um to VSS. The gate lines and the node tracks
-* inside the array come with its extraction (about 530 fF a gate line and 133 fF a node).
+* Estimates for the routing between the blocks, at 0.1 fF/um to VSS. The wiring inside the drawn blocks comes
+* with their extraction: the array's gate lines and node tracks (about 530 fF a gate line and 133 fF a node),
+* and the comparators' and the trim reference's own nets. Every estimate below runs between two blocks.
 * Inputs from the pins to the transconductors, 150 um each
 cw_inip inip VSS 15f
 cw_inin inin VSS 15f

@@ -219,7 +219,7 @@ at W = 1, which the kit cannot draw. At 1.41 um each
 keeps its resistance at tt and 27 C within 0.003 %:
 R0 is one strip of 131.61 um, R1A eleven of 130.37
 and R1B eleven of 127.8 in series, and each length
-here adds the ten inner contact pairs (11.07 um).
+here adds the ten inner contact pairs (12.07 um).
 R1A is 2 % longer than R1B. With both PNPs off the
 resistors alone then put A above B, so the OTA drives
 the current up: with equal R1 a state with 0.59 V on
