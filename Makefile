@@ -38,6 +38,15 @@ build/tanphi_array.gds: layout/tanphi_array.tcl
 	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/tanphi_array.magic.log 2>&1
 	@test -s $@ && test -s build/tanphi_array.placement || { tail -20 build/tanphi_array.magic.log; exit 1; }
 
+# The trim reference from its own script, the same way.
+layout: build/tanphi_ref.gds
+
+build/tanphi_ref.gds: layout/tanphi_ref.tcl
+	@mkdir -p $(@D)
+	rm -f $@ build/tanphi_ref.placement
+	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/tanphi_ref.magic.log 2>&1
+	@test -s $@ && test -s build/tanphi_ref.placement || { tail -20 build/tanphi_ref.magic.log; exit 1; }
+
 # Picture of the built GDS for the docs, committed.
 layout-figure: build/tanphi_array.gds
 	$(PYTHON_EXE) layout/picture.py $< $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/tanphi_array_layout.png

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "src"))
 from tanphi.loop import loop_gain, margins  # noqa: E402
-from tanphi.netlist import read_subcircuit  # noqa: E402
+from tanphi.netlist import logical_lines, subcircuit  # noqa: E402
 from tanphi.phase import MeasurementError  # noqa: E402
 
 CELL = "tanphi_ref"
@@ -17,6 +17,11 @@ PROBE_CELL = "tanphi_ref_probe"
 BREAK = "vgp"          # OTA output into the mirror gates
 DRIVER = "vo"          # the OTA and start-up side of the break
 FET = re.compile(r"fet", re.I)
+
+# The bias that feeds the reference and the DACs that load it. A netlist that holds the reference alone (its
+# extraction) takes them from the schematics that make netlist writes.
+NEIGHBOURS = ("tanphi_bias", "tanphi_dac")
+SCHEMATICS = Path(__file__).resolve().parent.parent / "build" / "xschem"
 
 
 def fail(message):
@@ -38,20 +43,39 @@ def probe_copy(body):
                     words[position] = DRIVER
                     moved += 1
             copy.append(" ".join(words))
+        elif words and words[0][0] in "cC":
+            # Wiring capacitors of an extraction stay on the gate side. Double injection measures the loop
+            # gain exactly wherever the break node's loads sit, so none of them needs to move.
+            copy.append(line)
         else:
             if BREAK in [word.lower() for word in words[1:4]]:
-                fail(f"{words[0]} touches {BREAK} and is not a transistor")
+                fail(f"{words[0]} touches {BREAK} and is neither a transistor nor a capacitor")
             copy.append(line)
     if moved == 0:
         fail(f"no transistor drives {BREAK}")
     return copy + [footer]
 
 
-def deck(header, netlist):
+def neighbour_netlists(lines):
+    """Schematic netlists of the neighbours that the netlist's lines do not hold."""
+    paths = []
+    for cell in NEIGHBOURS:
+        try:
+            subcircuit(lines, cell)
+        except MeasurementError:
+            path = SCHEMATICS / f"{cell}.spice"
+            if not path.is_file():
+                fail(f"{cell} is not in the netlist and {path} is missing: run make netlist")
+            paths.append(path)
+    return paths
+
+
+def deck(header, netlist, neighbours=()):
+    includes = "".join(f".include {path}\n" for path in neighbours)
     return f"""tanphi_ref loop gain by double injection at the OTA output
 .include {header}
 .include {netlist}
-.include probe_cell.spice
+{includes}.include probe_cell.spice
 
 vdd vdd 0 {{vdd}}
 xbias vdd 0 ibn_i ibn_q ibp_i ibp_q ibr tanphi_bias
@@ -114,12 +138,15 @@ def main():
             fail(f"{key} is not set")
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    if not netlist.is_file():
+        fail(f"netlist {netlist} missing")
+    lines = logical_lines(netlist.read_text())
     try:
-        probe_cell = probe_copy(read_subcircuit(netlist, CELL))
+        probe_cell = probe_copy(subcircuit(lines, CELL))
     except MeasurementError as error:
         fail(str(error))
     (folder / "probe_cell.spice").write_text("\n".join(probe_cell) + "\n")
-    (folder / "loop.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], netlist))
+    (folder / "loop.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], netlist, neighbour_netlists(lines)))
     for stale in ("op.txt", "voltage.txt", "current.txt"):
         (folder / stale).unlink(missing_ok=True)
     simulate(folder, "loop.sp")
