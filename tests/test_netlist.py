@@ -1,7 +1,7 @@
 import pytest
 
-from tanphi.netlist import (fingers, idle_device, logical_lines, read_subcircuit, subcircuit, transistors,
-                            without_idle_devices)
+from tanphi.netlist import (fingers, logical_lines, merged_parallel, number, read_subcircuit, subcircuit, transistors,
+                            write_merged)
 from tanphi.phase import MeasurementError
 
 NETLIST = """* two cells
@@ -48,32 +48,60 @@ ARRAY = """.subckt tanphi_array VDD VSS gIp p4p
 X0 p4p gIp VSS VSS sky130_fd_pr__nfet_01v8 ad=0.435 pd=3.58 as=0.435 ps=3.58 w=1.5 l=8
 X7 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 ad=0.435 pd=3.58
 + as=187.92 ps=1.54656k w=1.5 l=8
-X8 vss VSS VSS VSS sky130_fd_pr__pfet_01v8 w=1.5 l=8
+X8 VSS gIp p4p VSS sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.0 as=0.5 ps=4.0 w=1.5 l=8
 X9 VSS VSS VSS VSS sky130_fd_pr__res_high_po_1p41 l=172.77
-X10 p4p p4p p4p VSS sky130_fd_pr__nfet_01v8 w=1.5 l=8
+X10 p4p gIp VSS VSS sky130_fd_pr__nfet_01v8 ad=0.435 pd=3.58 as=0.435 ps=3.58 w=1.5 l=4
+X11 p4p gIp VSS VSS sky130_fd_pr__pfet_01v8 w=1.5 l=8
+X12 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 ad=0.435 pd=3.58 as=0 ps=0 w=1.5 l=8
+XM1 p4p gIp VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=1.5 ad='W * 0.29' mult=2 m=2
 .ends tanphi_array
 """
 
 
-def test_only_mosfets_on_one_net_are_idle():
-    lines = logical_lines(ARRAY)
-    assert [line.split()[0] for line in lines if idle_device(line)] == ["X7", "X8"]
+def test_numbers_keep_their_scale():
+    assert number("1.54656k") == pytest.approx(1546.56)
+    assert number("2meg") == 2e6
+    assert number("3.5e-3") == 3.5e-3
+    assert number("10f") == pytest.approx(1e-14)
+    assert number("'W * 0.29'") is None
+    assert number("VSS") is None
 
 
-def test_idle_devices_stand_in_with_their_draw(tmp_path):
+def test_parallel_transistors_become_one_instance_with_their_count():
+    lines, merged = merged_parallel(logical_lines(ARRAY))
+    devices = [line for line in lines if line.startswith("X")]
+    assert merged == 2
+    assert [line.split()[0] for line in devices] == ["X0", "X7", "X9", "X10", "X11", "XM1"]
+    unit = devices[0].split()
+    assert unit[:6] == ["X0", "p4p", "gIp", "VSS", "VSS", "sky130_fd_pr__nfet_01v8"]
+    assert "mult=2" in unit and "m=2" in unit and "w=1.5" in unit and "l=8" in unit
+    # X8 runs the other way round: its source area lies on p4p, the merged drain
+    values = dict(word.split("=") for word in unit[6:])
+    assert float(values["ad"]) == pytest.approx((0.435 + 0.5) / 2)
+    assert float(values["as"]) == pytest.approx((0.435 + 0.3) / 2)
+    assert float(values["ps"]) == pytest.approx((3.58 + 2.0) / 2)
+    idle = dict(word.split("=") for word in devices[1].split()[6:])
+    assert idle["mult"] == "2" and float(idle["ps"]) == pytest.approx((1546.56 + 0) / 2)
+
+
+def test_other_sizes_models_and_expressions_stay_apart():
+    lines, _ = merged_parallel(logical_lines(ARRAY))
+    devices = {line.split()[0]: line for line in lines if line.startswith("X")}
+    assert devices["X10"].endswith("l=4") and "mult" not in devices["X10"]
+    assert devices["X11"].endswith("w=1.5 l=8")
+    assert devices["XM1"] == "XM1 p4p gIp VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=1.5 ad='W * 0.29' mult=2 m=2"
+    assert devices["X9"].endswith("l=172.77")
+
+
+def test_merged_netlist_is_written_with_its_note(tmp_path):
     source, target = tmp_path / "cells.spice", tmp_path / "simulated.spice"
     source.write_text(ARRAY)
-    assert without_idle_devices(source, target) == 1
+    assert write_merged(source, target) == 2
     lines = target.read_text().splitlines()
-    assert lines[0].startswith("* written by tanphi.netlist.without_idle_devices")
-    assert sum(line.count("agauss") for line in lines) == 4
-    devices = [line for line in lines if line.startswith("X")]
-    assert [line.split()[0] for line in devices] == ["X0", "X7", "X8", "X9", "X10"]
-    assert devices[1] == "X7 VSS VSS VSS VSS tanphi_idle"
-    assert devices[2].startswith("X8 vss VSS VSS VSS sky130_fd_pr__pfet_01v8")  # no stand-in for its model
-    assert devices[0].endswith("w=1.5 l=8") and devices[3].endswith("l=172.77")
+    assert lines[0].startswith("* written by tanphi.netlist.write_merged")
+    assert sum(line.startswith("X") for line in lines) == 6
     with pytest.raises(MeasurementError):
-        without_idle_devices(tmp_path / "missing.spice", target)
+        write_merged(tmp_path / "missing.spice", target)
 
 
 # A comparator's input pair as an extraction gives it: renumbered fingers, one with drain and source swapped

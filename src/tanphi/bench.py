@@ -52,7 +52,7 @@ TONE_STEP = 2.5e-9
 TONE_STEP_CAP = 7.5e-9
 CYCLE_STEP_CAP = 5e-9
 
-# The deck of a session's first operating point, the one load that takes the extracted netlist unchanged
+# The deck of a session's first operating point, with no nodesets
 START_DECK = "converter_start.sp"
 
 PROJECTIONS = [(f"xcore.p{k}p", f"xcore.p{k}n") for k in range(phase.COMPARATORS)]
@@ -126,13 +126,12 @@ class Converter:
         self.codes_read = None
         self.cpu = {}
         self.runs = {}
-        # The array's ring dummies have every terminal on VSS. The first operating point takes the extracted
-        # netlist as it is; every later load takes a stand-in for each dummy that keeps its mismatch draw but has
-        # no transistor, so that the reload check below compares the two (a changed draw moves a node by mV).
-        # The tone took 15% less CPU and gave the same projections to the last digit (tt, 32 cycles).
+        # An extraction keeps every drawn unit and finger. Those that sit exactly in parallel are simulated as one
+        # instance with mult and m equal to their count, which the kit's mismatch scales as it scales a schematic
+        # device of that multiplicity, and every load of the session takes that netlist.
         self.extracted = Path(environment("SIGNOFF_NETLIST"))
         self.netlist = self.folder / "cells_simulated.spice"
-        self.idle_devices = netlist.without_idle_devices(self.extracted, self.netlist)
+        self.merged_devices = netlist.write_merged(self.extracted, self.netlist)
         self.session = Session(self.folder / "ngspice.log")
         self.session.source(self._deck(START_DECK, []))
         self.check_alive(self.reseed())
@@ -239,9 +238,8 @@ class Converter:
         self.with_logic = True
 
     def _deck(self, name, lines):
-        cells = self.extracted if name == START_DECK else self.netlist
         return write_deck(self.folder / name, "converter session",
-                          [cells, self.root / "spice/tanphi_core.spice", self.root / "benches/converter.sp"], lines)
+                          [self.netlist, self.root / "spice/tanphi_core.spice", self.root / "benches/converter.sp"], lines)
 
     def check_alive(self, voltages):
         """A bias left in its zero-current state leaves every projection node at VDD."""

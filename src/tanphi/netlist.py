@@ -1,3 +1,5 @@
+import re
+
 from .phase import MeasurementError
 
 
@@ -54,43 +56,86 @@ def fingers(lines, gate, ends):
     return found
 
 
-def idle_device(line):
-    """True for a kit MOSFET whose four terminals are all on one net, as the array's ring dummies are: no
-    current flows in it and each of its capacitances joins that net to itself, so it leaves every node equation
-    as it is and only costs its model evaluation at every time point."""
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.I)
+# Junction geometry, which the extraction gives each finger on its own and which a merged instance sums
+AREAS = {"ad": "as", "pd": "ps"}  # drain side and its source side
+
+
+def number(text):
+    """A SPICE number with its scale suffix, or None for anything else (an expression, a name)."""
+    match = NUMBER.match(text)
+    if not match:
+        return None
+    return float(match[1]) * SUFFIXES.get((match[2] or "").lower(), 1.0)
+
+
+def plain_transistor(line):
+    """(instance, [drain, gate, source, body], model, {parameter: number}) of a kit MOSFET line whose parameters
+    are all plain numbers, as an extraction writes them, or None."""
     words = line.split()
-    return (len(words) >= 6 and words[0][0] in "xX" and "fet" in words[5].lower()
-            and len({net.lower() for net in words[1:5]}) == 1)
+    if len(words) < 6 or words[0][0] not in "xX" or "fet" not in words[5].lower():
+        return None
+    parameters = {}
+    for word in words[6:]:
+        key, equals, value = word.partition("=")
+        if not equals or number(value) is None:
+            return None
+        parameters[key.lower()] = number(value)
+    return words[0], words[1:5], words[5], parameters
 
 
-# ngspice draws mismatch in netlist order, so an idle device left out would hand every later device other
-# draws. An instance of the kit's 1.8 V NMOS takes four draws of ngspice's generator, as four agauss calls do
-# (a three-transistor deck at tt with seed 1 gave the third device the same threshold only with four), so its
-# stand-in makes four and holds one resistor across its own net, which costs next to nothing. The converter
-# session checks the reloaded circuit against the extracted one, so a wrong count stops the run.
-STAND_IN_MODELS = {"sky130_fd_pr__nfet_01v8"}
-IDLE_STAND_IN = [
-    "* Stands for an idle sky130_fd_pr__nfet_01v8: its four mismatch draws, and no transistor",
-    ".subckt tanphi_idle d g s b",
-    ".param d1 = {agauss(0, 1.0, 1)} d2 = {agauss(0, 1.0, 1)} d3 = {agauss(0, 1.0, 1)} d4 = {agauss(0, 1.0, 1)}",
-    "ridle d b {1e9 + 0 * (d1 + d2 + d3 + d4)}",
-    ".ends tanphi_idle",
-]
+def merged_parallel(lines):
+    """The lines of a netlist with every set of transistors that sit exactly in parallel written as one instance.
+
+    Transistors are parallel when they have one model, the same gate, body, size and other parameters, and the
+    same two nets at drain and source in either order. The instance keeps the first one's name and orientation
+    and carries mult and m equal to the units it stands for, so its mismatch is one unit's over the square root
+    of their count, as the kit scales it, and its junctions are the sum of theirs. Returns the lines and the
+    number of transistors that were merged away.
+    """
+    written, groups, merged = [], {}, 0
+    for line in lines:
+        device = plain_transistor(line)
+        if device is None:
+            written.append(line)
+            continue
+        name, (drain, gate, source, body), model, parameters = device
+        key = (model.lower(), gate.lower(), body.lower(), frozenset((drain.lower(), source.lower())),
+               tuple(sorted((k, v) for k, v in parameters.items() if k not in ("ad", "as", "pd", "ps", "mult", "m"))))
+        if key in groups:
+            groups[key]["members"].append(device)
+            merged += 1
+            continue
+        groups[key] = {"members": [device], "position": len(written)}
+        written.append(line)
+    for group in groups.values():
+        members = group["members"]
+        name, (drain, gate, source, body), model, parameters = members[0]
+        if len(members) == 1:
+            continue
+        units = sum(member[3].get("mult", member[3].get("m", 1.0)) for member in members)
+        sums = {}
+        for _, nets, _, values in members:
+            same = nets[0].lower() == drain.lower()
+            for drain_key, source_key in AREAS.items():
+                near, far = (drain_key, source_key) if same else (source_key, drain_key)
+                sums[drain_key] = sums.get(drain_key, 0.0) + values.get(near, 0.0)
+                sums[source_key] = sums.get(source_key, 0.0) + values.get(far, 0.0)
+        fixed = {k: v for k, v in parameters.items() if k not in ("ad", "as", "pd", "ps", "mult", "m")}
+        written[group["position"]] = " ".join(
+            [name, drain, gate, source, body, model]
+            + [f"{k}={sums[k] / units:.12g}" for k in ("ad", "pd", "as", "ps")]
+            + [f"{k}={v:.12g}" for k, v in fixed.items()] + [f"mult={units:g}", f"m={units:g}"])
+    return written, merged
 
 
-def without_idle_devices(source, target):
-    """The netlist at source written to target with each idle device (idle_device) of the models that have a
-    stand-in replaced by tanphi_idle on the same nets. Returns their count."""
+def write_merged(source, target):
+    """merged_parallel() of the netlist at source, written to target with a note of what was merged. Returns the
+    number of transistors merged away."""
     if not source.is_file():
         raise MeasurementError(f"netlist {source} missing")
-    written, replaced = [], 0
-    for line in logical_lines(source.read_text()):
-        words = line.split()
-        if idle_device(line) and words[5].lower() in STAND_IN_MODELS:
-            line = " ".join(words[:5] + ["tanphi_idle"])
-            replaced += 1
-        written.append(line)
-    target.write_text("\n".join([f"* written by tanphi.netlist.without_idle_devices from {source}:",
-                                 f"* {replaced} idle MOSFETs with all four terminals on one net stand in as tanphi_idle",
-                                 *IDLE_STAND_IN, *written, ""]))
-    return replaced
+    lines, merged = merged_parallel(logical_lines(source.read_text()))
+    target.write_text("\n".join([f"* written by tanphi.netlist.write_merged from {source}:",
+                                 f"* {merged} transistors merged into others that sit exactly in parallel", *lines, ""]))
+    return merged
