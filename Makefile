@@ -28,28 +28,23 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ && grep -q '^\.subckt $*' $@
 
 # LAYOUT
-# The array and its loads from the Magic script: GDS and placement listing. Magic reads its script from
-# standard input after an error, so it gets /dev/null, and an output missing after the run is a failure.
-layout: build/tanphi_array.gds
+# Each drawn block from its Magic script: GDS and placement listing. Magic reads its script from standard input
+# after an error, so it gets /dev/null, and an output missing after the run is a failure.
+DRAWN := tanphi_array tanphi_ref
+layout: $(DRAWN:%=build/%.gds)
 
-build/tanphi_array.gds: layout/tanphi_array.tcl
+build/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
-	rm -f $@ build/tanphi_array.placement
-	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/tanphi_array.magic.log 2>&1
-	@test -s $@ && test -s build/tanphi_array.placement || { tail -20 build/tanphi_array.magic.log; exit 1; }
+	rm -f $@ build/$*.placement
+	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/$*.magic.log 2>&1
+	@test -s $@ && test -s build/$*.placement || { tail -20 build/$*.magic.log; exit 1; }
 
-# The trim reference from its own script, the same way.
-layout: build/tanphi_ref.gds
-
-build/tanphi_ref.gds: layout/tanphi_ref.tcl
-	@mkdir -p $(@D)
-	rm -f $@ build/tanphi_ref.placement
-	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/tanphi_ref.magic.log 2>&1
-	@test -s $@ && test -s build/tanphi_ref.placement || { tail -20 build/tanphi_ref.magic.log; exit 1; }
-
-# Picture of the built GDS for the docs, committed.
-layout-figure: build/tanphi_array.gds
-	$(PYTHON_EXE) layout/picture.py $< $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/tanphi_array_layout.png
+# Pictures of the built GDS for the docs, committed.
+layout-figure: $(DRAWN:%=build/%.gds)
+	for cell in $(DRAWN); do \
+	  $(PYTHON_EXE) layout/picture.py build/$$cell.gds $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
+	    doc/$${cell}_layout.png || exit 1; \
+	done
 
 # LOGIC FLOW
 # The stock OpenROAD flow on sky130hd and our timing at its slow and fast views (about 15 minutes on 2 cores).
