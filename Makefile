@@ -28,15 +28,22 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ && grep -q '^\.subckt $*' $@
 
 # LAYOUT
-# The array and its loads from the Magic script: GDS and placement listing. Magic reads its script from
-# standard input after an error, so it gets /dev/null, and an output missing after the run is a failure.
-layout: build/tanphi_array.gds
+# The array with its loads and the comparator, each from its Magic script: GDS and placement listing. Magic
+# reads its script from standard input after an error, so it gets /dev/null, and an output missing after the
+# run is a failure.
+layout: build/tanphi_array.gds build/tanphi_comp.gds
 
 build/tanphi_array.gds: layout/tanphi_array.tcl
 	@mkdir -p $(@D)
 	rm -f $@ build/tanphi_array.placement
 	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/tanphi_array.magic.log 2>&1
 	@test -s $@ && test -s build/tanphi_array.placement || { tail -20 build/tanphi_array.magic.log; exit 1; }
+
+build/tanphi_comp.gds: layout/tanphi_comp.tcl
+	@mkdir -p $(@D)
+	rm -f $@ build/tanphi_comp.placement
+	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/tanphi_comp.magic.log 2>&1
+	@test -s $@ && test -s build/tanphi_comp.placement || { tail -20 build/tanphi_comp.magic.log; exit 1; }
 
 # Picture of the built GDS for the docs, committed.
 layout-figure: build/tanphi_array.gds
