@@ -30,7 +30,7 @@ build/xschem/%.spice: xschem/%.sch
 # LAYOUT
 # Each drawn block from its Magic script: GDS and placement listing. Magic reads its script from standard input
 # after an error, so it gets /dev/null, and an output missing after the run is a failure.
-DRAWN := tanphi_array tanphi_ref
+DRAWN := tanphi_array tanphi_comp tanphi_ref
 layout: $(DRAWN:%=build/%.gds)
 
 build/%.gds: layout/%.tcl
