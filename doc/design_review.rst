@@ -267,15 +267,17 @@ Review of the revised plan
      - The extracted array keeps every unit, a merged extraction would give a share one unit's mismatch, and
        the FC1 sample rows and a swept ripple bring CI near its limit.
      - Wrong mismatch, or CI near its limit
-     - The converter benches simulate Magic's own extraction, in which every drawn unit is its own device;
-       the 72 ring dummies, whose four terminals all sit on VSS, stand in as subcircuits that keep their
-       mismatch draws and hold no transistor (W6).
+     - The converter sessions simulate Magic's extraction of the drawn blocks with the transistors that sit
+       exactly in parallel (one model, size, gate and body, the same two nets at drain and source) as one
+       instance each, carrying mult and m equal to their count, so the kit scales their mismatch as one
+       device of that multiplicity and their junctions add up (W6).
        The FC1 rows come from about seven operating points and two short bisections a sample, and ripple is
        split into four sessions a corner.
      - The dac bench takes 21 to 45 CPU-seconds a run (CI runs of commits 9e79c53 and 44188e8). The run-time notes record CI's wall time and
-       ``cpu_s_per_cycle`` on the extracted array. Every converter session compares its reloaded circuit,
-       with the dummies' stand-ins, against the extracted one and stops if a projection node moves by over
-       0.1 mV.
+       ``cpu_s_per_cycle`` on the extracted blocks. Unit tests ``test_parallel_transistors_become_one_instance_with_their_count``
+       and ``test_other_sizes_models_and_expressions_stay_apart``. The tt session at 150 mV on the
+       extracted array gave the same trip points and boundaries with and without the merge (``signoff sim``,
+       commit 759efb6).
 
 Findings of this work
 ---------------------
@@ -338,14 +340,16 @@ Findings of this work
      - The extracted array's 72 ring dummies, each with all four terminals on VSS, were evaluated at every
        time point of every converter session, 10% of the converter's devices.
      - CI time
-     - Each dummy stands in as a subcircuit with no transistor that makes the same four mismatch draws as the
-       kit's NMOS, so every other device keeps its draw. A first cut that dropped the dummies re-drew every
-       mismatch sample (failure notes).
-     - Unit tests ``test_only_mosfets_on_one_net_are_idle`` and ``test_idle_devices_stand_in_with_their_draw``.
-       Every session takes its first operating point on the extracted netlist unchanged and stops if the
-       reloaded circuit moves a projection node by over 0.1 mV. conv tone at tt with samples 1 and 2
-       (``signoff sim`` on an experiment bench): the same projections to the last digit with and without
-       the stand-ins, and 12 to 15% less CPU.
+     - Each dummy stood in as a subcircuit with no transistor that made the same four mismatch draws as the
+       kit's NMOS, so every other device kept its draw. A first cut that dropped the dummies re-drew every
+       mismatch sample (failure notes). The drawn comparator and trim reference add dummies of other models
+       (62 idle lvt PMOS in the reference), for which no such stand-in was fitted, so the stand-ins gave way
+       to the merge of exactly parallel transistors (RV5): the ring dummies are one instance of mult 72, and
+       each array share, pair and mirror group one instance. That merge draws new mismatch samples.
+     - The stand-ins' tests were replaced by the merge's (RV5). conv at tt, 150 mV, on the extracted array
+       (``signoff sim``, commit 759efb6): the same trip points and boundaries, 0.01 uW more power, and 0.314 s
+       of CPU a tone cycle against 0.561 s. Every session still stops if the reloaded circuit moves a
+       projection node by over 0.1 mV.
    * - W7
      - ngspice lowers the case of the netlist line that names the logic's compiled image, so a project under
        a path with capitals ran the tone without the logic and counted 208 code faults at tt.

@@ -370,3 +370,69 @@ Sign-off run time
   moved those sessions' boundaries by up to 0.7 deg. Fix: none in the product; the two-decision bisection
   would cost about 70 CPU-minutes more a CI run. The moves stand in the run-time notes, and the bench's comment
   says what was checked.
+
+Drawn comparator
+----------------
+
+Failures met while drawing ``tanphi_comp`` (``layout/tanphi_comp.tcl``) and building its trip bench. In the
+schematic at tt, 1 fF more on outn moves the trip point by 5.9 mV and 1 fF more on midn by 8.1 mV, so every
+pair of nets must match to a few hundredths of a femtofarad before the 0.5 mV row can hold.
+
+- **Unbalanced crossings.** In the first drawing midn carried 0.106 fF less than midp, because midp's join
+  sat beside the inp gate pads, and outn 0.127 fF more to VDD than outp. Fix: wherever an n net crosses its p
+  partner, each takes one run of the same length between shields (tail shields for the mid nodes, VDD shields
+  for the outputs). The pairs then matched within 9 aF.
+- **Input tracks one above the other.** With inp's gate track above inn's, inp carried 0.061 fF more coupling
+  to the mid nodes, which fall at every decision, and the trip bench read 0.13 to 0.21 mV at tt. Fix: the gate
+  drops are mirror images, and the two tracks cross on the clock axis.
+- **Bridge at the crossing.** A metal3 bridge where the input tracks cross put 0.13 fF more of the mid nodes
+  on inn. Fix: inn passes under inp on metal1; tt then read 0.099 mV.
+- **Two DRC errors.** poly.2 between the PMOS load and the outn reset switch (0.015 um short), and a met2.2
+  notch at the outn via beside the NAND latch. Fix: the reset row moved up 0.2 um, and the metal2 jog there
+  takes the via's own height.
+- **Trip bench too slow.** Ten comparators in one transient took 4 ms a time point and 500 points a cycle, and
+  one ramp of +-2 mV at 10 uV a cycle would still have taken about 25 minutes a corner. Fix: the levels run
+  one after another with a 5 ns step cap (0.4 uV of trip move on the schematic), each with a coarse ramp of
+  200 uV a cycle and then a fine one of 10 uV a cycle across +-200 uV of the coarse trip point; about
+  4.7 CPU-minutes a corner.
+
+Drawn trim reference
+--------------------
+
+Failures met while drawing ``tanphi_ref`` (``layout/tanphi_ref.tcl``).
+
+- **Resistor width the kit does not draw.** The reference's resistors and the transconductor's degeneration
+  were res_high_po 1 um wide, which Magic's generators cannot draw. Fix: every one moved to 1.41 um with its
+  resistance kept at tt and 27 C within 0.003% (R0 one strip of 131.61 um, R1A eleven of 130.37 um and R1B
+  eleven of 127.8 um in series, R_s one of 109.04 um); the DAC step moved from 2.213 to 2.2126 mV at tt. The
+  schematic note first gave the ten inner contact pairs of each series as 11.07 um; the lengths are right and
+  the note now gives 12.07 um.
+- **Strip lengths checked on another model.** The first check of the series strips used the kit's
+  libs.ref resistor model and called 130.37 and 127.8 um 0.07% short. The sign-off simulates the combined
+  models, where 11 strips of 130.37 um match the schematic's 1446.14 um within 0.0003% at tt. Fix: the
+  lengths above, checked on the combined models.
+- **Tap-ring corners.** The ring's horizontal rails butted the vertical taps with contacts at their ends
+  (licon.2, ct.2, li.1 in both decks). Fix: the rails run to the taps' outer edge and keep their contacts
+  0.6 um from the ends.
+- **Via beside a contact.** The ibr via on the MT gate strip sat 0.12 um diagonally from a contact's metal
+  (m1.2). Fix: the via at a gate's centre.
+- **Floating dummy gates.** The VDD gate strips of the dummy rows stopped 0.055 um short of the inner strip, so
+  three gate nets floated and LVS failed. Fix: the pieces overlap.
+
+Converter sessions on the drawn blocks
+--------------------------------------
+
+- **Stand-ins for one model alone.** The idle-device stand-ins reproduced the mismatch draws of the kit's
+  1.8 V NMOS only. The drawn reference adds 62 idle lvt PMOS and 4 idle NMOS dummies, and its mirror 112 units
+  on eight pairs of nets, which the conv tone would have evaluated at every time point. Fix: the sessions merge
+  every set of exactly parallel transistors into one instance with mult and m equal to the count
+  (``tanphi.netlist.merged_parallel``). At tt and 150 mV on the extracted array this gave the same trip points
+  and boundaries with 44% less CPU a tone cycle; it draws new mismatch samples.
+- **Schematic device names in two benches.** The headroom bench and the model's comparators alone probed the
+  comparator's devices by their schematic names (xminp, xmtail, xmlatn), which the extraction renumbers and
+  splits into fingers whose drain and source may lie either way round. Fix: the devices are found by their nets
+  (``tanphi.netlist.fingers``), and the headroom bench, now a command that fills its deck, takes vgs and vds at
+  the fingers' terminals. On the schematic at ss_cold, run together with the 1.41 um resistors, the pair's
+  overdrive margin read 63.43 mV against 63.24 mV before both changes, and the tail's 923 mV against 913 mV.
+  The tail's move is the drop across the kit's own source resistance, which the device's internal vgs leaves
+  out.

@@ -1,10 +1,9 @@
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from . import netlist
-from .comp import check_log, environment, figures
+from .comp import deck, environment, figures, simulate
 from .ngspice import SimulationError
 from .phase import MeasurementError
 
@@ -64,14 +63,8 @@ def main():
     comparator = netlist.read_subcircuit(cells, "tanphi_comp")
     title, *lines = fill((root / "benches/headroom.sp").read_text(), probe_devices(comparator)).splitlines()
     includes = [header, cells, root / "spice/tanphi_core.spice", root / "benches/converter.sp"]
-    deck = "\n".join([title, *(f".include {path}" for path in includes),
-                      *(line for line in lines if not line.lower().startswith(".include"))]) + "\n"
-    (folder / "headroom.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "headroom.sp"], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / "headroom.log").write_text(log)
-    check_log("headroom.sp", log, run.returncode)
-    found = figures(log)
+    body = "\n".join(line for line in lines if not line.lower().startswith(".include"))
+    found = figures(simulate(folder, "headroom.sp", deck(title, includes, {}, body)))
     missing = [name for name in FIGURES if name not in found]
     if missing:
         raise MeasurementError(f"the headroom run printed no {', '.join(missing)}")
