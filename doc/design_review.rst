@@ -309,6 +309,8 @@ Findings of this work
        ff_hot, where the OTA has latched and the loop gain is -23 and -27 dB, it stops with no unity crossing. The planted fault ``reference_ota_inputs_swapped`` is caught by row
        ``ref_started`` (startup bench): after the 1 ms ramp the reference ends 88 to 96% away from its operating
        point at every corner, while after the 1 us ramp it still reaches it (CI run of commit 44188e8).
+       With the reference drawn, the same slip is planted in its layout (crossed gate lines of the OTA pair),
+       and ``ref_started`` reads 91 to 2618% (``signoff run --only faults``, commit b18cff7).
    * - W3
      - At 1.62 V and 85 C the 18-unit nodes drop with the PTAT array current and sit at 0.81 to 0.82 V,
        below the 0.9 V of the headroom table.
