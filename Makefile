@@ -33,7 +33,7 @@ build/xschem/%.spice: xschem/%.sch
 DRAWN := tanphi_array tanphi_comp tanphi_ref
 layout: $(DRAWN:%=build/%.gds)
 
-build/%.gds: layout/%.tcl
+build/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	rm -f $@ build/$*.placement
 	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/$*.magic.log 2>&1

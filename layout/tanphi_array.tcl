@@ -35,12 +35,7 @@ set mesh_left [expr {[shield_x 16] - 0.3}]
 set vdd_x -12.5
 
 # DRAWING HELPERS
-proc u {value} { return [expr {int(round($value * 200))}] }
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [u [expr {min($x0, $x1)}]] [u [expr {min($y0, $y1)}]] [u [expr {max($x0, $x1)}]] [u [expr {max($y0, $y1)}]]
-    paint $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 proc via1 {x y} {
     rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
@@ -58,32 +53,6 @@ proc via3 {x y} {
     rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-# Substrate tap: p+ diffusion with contacts, local interconnect and metal1, vertical or horizontal. The
-# contacts stop short of the ends by inset, so that a strap's cuts keep clear of a crossing rail's.
-proc tap {x0 y0 x1 y1 {inset 0.1}} {
-    if {$x1 - $x0 < $y1 - $y0} {
-        set xc [expr {($x0 + $x1) / 2.0}]
-        rect psd [expr {$xc - 0.205}] $y0 [expr {$xc + 0.205}] $y1
-        rect locali [expr {$xc - 0.085}] [expr {$y0 + 0.02}] [expr {$xc + 0.085}] [expr {$y1 - 0.02}]
-        rect psc [expr {$xc - 0.085}] [expr {$y0 + $inset}] [expr {$xc + 0.085}] [expr {$y1 - $inset}]
-        rect mcon [expr {$xc - 0.085}] [expr {$y0 + $inset}] [expr {$xc + 0.085}] [expr {$y1 - $inset}]
-        rect metal1 [expr {$xc - 0.145}] [expr {$y0 + 0.04}] [expr {$xc + 0.145}] [expr {$y1 - 0.04}]
-    } else {
-        set yc [expr {($y0 + $y1) / 2.0}]
-        rect psd $x0 [expr {$yc - 0.205}] $x1 [expr {$yc + 0.205}]
-        rect locali [expr {$x0 + 0.02}] [expr {$yc - 0.085}] [expr {$x1 - 0.02}] [expr {$yc + 0.085}]
-        rect psc [expr {$x0 + $inset}] [expr {$yc - 0.085}] [expr {$x1 - $inset}] [expr {$yc + 0.085}]
-        rect mcon [expr {$x0 + $inset}] [expr {$yc - 0.085}] [expr {$x1 - $inset}] [expr {$yc + 0.085}]
-        rect metal1 [expr {$x0 + 0.04}] [expr {$yc - 0.145}] [expr {$x1 - 0.04}] [expr {$yc + 0.145}]
-    }
-}
-
-proc pin {name layer x0 y0 x1 y1 index} {
-    box values [u $x0] [u $y0] [u $x1] [u $y1]
-    label $name c $layer
-    port make $index
 }
 
 # DEVICE CELLS
@@ -232,10 +201,10 @@ set bottom [expr {-$py - 1.45}]
 set top [expr {$rows * $py + 1.45}]
 for {set c -1} {$c <= $columns + 1} {incr c} {
     set xs [expr {($c - 0.5) * $px}]
-    tap [expr {$xs - 0.205}] $bottom [expr {$xs + 0.205}] $top 0.5
+    tap psd [expr {$xs - 0.205}] $bottom [expr {$xs + 0.205}] $top 0.5
 }
-tap [expr {$left - 0.205}] [expr {$bottom - 0.205}] [expr {$right + 0.205}] [expr {$bottom + 0.205}]
-tap [expr {$left - 0.205}] [expr {$top - 0.205}] [expr {$right + 0.205}] [expr {$top + 0.205}]
+tap psd [expr {$left - 0.205}] [expr {$bottom - 0.205}] [expr {$right + 0.205}] [expr {$bottom + 0.205}]
+tap psd [expr {$left - 0.205}] [expr {$top - 0.205}] [expr {$right + 0.205}] [expr {$top + 0.205}]
 for {set r -1} {$r <= $rows} {incr r} {
     set ym [expr {$r * $py - 0.155}]
     rect metal4 [expr {$mesh_left - 0.3}] [expr {$ym - 0.6}] [expr {$right + 0.3}] [expr {$ym + 0.6}]

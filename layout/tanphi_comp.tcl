@@ -31,12 +31,7 @@ set top 25.5
 set riser_top [expr {$reset_y + 0.02}]
 
 # DRAWING HELPERS
-proc u {value} { return [expr {int(round($value * 200))}] }
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [u [expr {min($x0, $x1)}]] [u [expr {min($y0, $y1)}]] [u [expr {max($x0, $x1)}]] [u [expr {max($y0, $y1)}]]
-    paint $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # A shape on one side: s is -1 for the n side and 1 for the p side, and x is given for the p side.
 proc side_rect {s layer x0 y0 x1 y1} { rect $layer [expr {$s * $x0}] $y0 [expr {$s * $x1}] $y1 }
@@ -57,34 +52,6 @@ proc via2 {x y {long h} {m3 0.2}} {
     rect metal2 [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
     rect metal3 [expr {$x - $m3}] [expr {$y - $m3}] [expr {$x + $m3}] [expr {$y + $m3}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-# Substrate or well tap: diffusion with contacts, local interconnect and metal1, vertical or horizontal. The
-# contacts stop short of the ends by inset, so that where a strap meets a rail the two rows of cuts keep clear.
-proc tap {kind x0 y0 x1 y1 {inset 0.1}} {
-    set diffusion [expr {$kind eq "p" ? "psd" : "nsd"}]
-    set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
-    if {$x1 - $x0 < $y1 - $y0} {
-        set xc [expr {($x0 + $x1) / 2.0}]
-        rect $diffusion [expr {$xc - 0.205}] $y0 [expr {$xc + 0.205}] $y1
-        rect locali [expr {$xc - 0.085}] [expr {$y0 + 0.02}] [expr {$xc + 0.085}] [expr {$y1 - 0.02}]
-        rect $contact [expr {$xc - 0.085}] [expr {$y0 + $inset}] [expr {$xc + 0.085}] [expr {$y1 - $inset}]
-        rect mcon [expr {$xc - 0.085}] [expr {$y0 + $inset}] [expr {$xc + 0.085}] [expr {$y1 - $inset}]
-        rect metal1 [expr {$xc - 0.145}] [expr {$y0 + 0.04}] [expr {$xc + 0.145}] [expr {$y1 - 0.04}]
-    } else {
-        set yc [expr {($y0 + $y1) / 2.0}]
-        rect $diffusion $x0 [expr {$yc - 0.205}] $x1 [expr {$yc + 0.205}]
-        rect locali [expr {$x0 + 0.02}] [expr {$yc - 0.085}] [expr {$x1 - 0.02}] [expr {$yc + 0.085}]
-        rect $contact [expr {$x0 + $inset}] [expr {$yc - 0.085}] [expr {$x1 - $inset}] [expr {$yc + 0.085}]
-        rect mcon [expr {$x0 + $inset}] [expr {$yc - 0.085}] [expr {$x1 - $inset}] [expr {$yc + 0.085}]
-        rect metal1 [expr {$x0 + 0.04}] [expr {$yc - 0.145}] [expr {$x1 - 0.04}] [expr {$yc + 0.145}]
-    }
-}
-
-proc pin {name layer x0 y0 x1 y1 index} {
-    box values [u $x0] [u $y0] [u $x1] [u $y1]
-    label $name c $layer
-    port make $index
 }
 
 proc net_label {name layer x y} {
@@ -226,8 +193,8 @@ via2 0 $tail_y h 0.17
 # VSS RAILS AND STRAPS
 # Substrate taps below the pair, between the tail and the latch, and above the NAND latch, joined by a
 # strap down each side.
-foreach y [list 0.55 11.3 $rail_top] { tap p -4.805 [expr {$y - 0.205}] 4.805 [expr {$y + 0.205}] 0.5 }
-foreach s {-1 1} { tap p [expr {$s * 4.6 - 0.205}] 0.345 [expr {$s * 4.6 + 0.205}] [expr {$rail_top + 0.205}] 0.5 }
+foreach y [list 0.55 11.3 $rail_top] { tap psd -4.805 [expr {$y - 0.205}] 4.805 [expr {$y + 0.205}] 0.5 }
+foreach s {-1 1} { tap psd [expr {$s * 4.6 - 0.205}] 0.345 [expr {$s * 4.6 + 0.205}] [expr {$rail_top + 0.205}] 0.5 }
 
 # LATCH
 # NMOS latch below and PMOS load above, with their gate pads facing across a channel that carries the cross
@@ -291,7 +258,7 @@ rect metal3 -0.17 10.03 0.17 $top
 
 # N-WELL
 rect nwell -3.6 15.3 3.6 22.5
-tap n -3.3 [expr {$well_tap_y - 0.205}] 3.3 [expr {$well_tap_y + 0.205}] 0.3
+tap nsd -3.3 [expr {$well_tap_y - 0.205}] 3.3 [expr {$well_tap_y + 0.205}] 0.3
 
 # NAND LATCH
 # PMOS pair in the well and the NMOS stack above it, gate pads facing, the output's gate outer and the cross
