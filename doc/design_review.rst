@@ -268,9 +268,9 @@ Review of the revised plan
        the FC1 sample rows and a swept ripple bring CI near its limit.
      - Wrong mismatch, or CI near its limit
      - The converter sessions simulate Magic's extraction of the drawn blocks with the transistors that sit
-       exactly in parallel (one model, size, gate and body, the same two nets at drain and source) as one
-       instance each, carrying mult and m equal to their count, so the kit scales their mismatch as one
-       device of that multiplicity and their junctions add up (W6).
+       exactly in parallel (one model, size, gate and body, the same two nets at drain and source; for the
+       reference's PNPs the same three nets) as one instance each, carrying mult and m equal to their count,
+       so the kit scales their mismatch as one device of that multiplicity and their junctions add up (W6).
        The FC1 rows come from about seven operating points and two short bisections a sample, and ripple is
        split into four sessions a corner.
      - The dac bench takes 21 to 45 CPU-seconds a run (CI runs of commits 9e79c53 and 44188e8). The run-time notes record CI's wall time and

@@ -428,6 +428,12 @@ Converter sessions on the drawn blocks
   every set of exactly parallel transistors into one instance with mult and m equal to the count
   (``tanphi.netlist.merged_parallel``). At tt and 150 mV on the extracted array this gave the same trip points
   and boundaries with 44% less CPU a tone cycle; it draws new mismatch samples.
+- **Singular matrix at a PNP emitter.** The first CI run with the drawn reference (commit 7eeb65f) lost one conv
+  session, ff_hot sample 2: an operating point of the independent model at trim code 4 fell back from gmin to
+  source stepping, and on the way ngspice reported a singular matrix at the internal emitter node of one of
+  Q2's eight PNPs, which the session treats as a failed simulation. The extraction keeps Q2 as eight devices
+  where the schematic has one of m = 8. Fix: the merge takes in bipolars with the same three nets, so Q2 is one
+  instance of mult and m 8 again; the same session then ran through without the warning.
 - **Schematic device names in two benches.** The headroom bench and the model's comparators alone probed the
   comparator's devices by their schematic names (xminp, xmtail, xmlatn), which the extraction renumbers and
   splits into fingers whose drain and source may lie either way round. Fix: the devices are found by their nets

@@ -93,6 +93,28 @@ def test_other_sizes_models_and_expressions_stay_apart():
     assert devices["X9"].endswith("l=172.77")
 
 
+REFERENCE = """.subckt tanphi_ref VDD VSS a e2
+X20 VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+X133 VSS VSS a sky130_fd_pr__pnp_05v5_W3p40L3p40
+X25 VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+X26 e2 VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+X1 a e2 VSS sky130_fd_pr__res_high_po_1p41 l=131.61
+X2 a e2 VSS sky130_fd_pr__res_high_po_1p41 l=131.61
+.ends
+"""
+
+
+def test_parallel_bipolars_merge_in_their_own_order_and_resistors_stay():
+    lines, merged = merged_parallel(logical_lines(REFERENCE))
+    devices = [line for line in lines if line.startswith("X")]
+    assert merged == 1
+    assert devices[0] == "X20 VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 mult=2 m=2"
+    assert devices[1] == "X133 VSS VSS a sky130_fd_pr__pnp_05v5_W3p40L3p40"
+    # The collector and emitter of a bipolar are not interchangeable
+    assert devices[2] == "X26 e2 VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40"
+    assert [line.split()[0] for line in devices[3:]] == ["X1", "X2"]
+
+
 def test_merged_netlist_is_written_with_its_note(tmp_path):
     source, target = tmp_path / "cells.spice", tmp_path / "simulated.spice"
     source.write_text(ARRAY)

@@ -71,28 +71,33 @@ def number(text):
 
 
 def plain_transistor(line):
-    """(instance, [drain, gate, source, body], model, {parameter: number}) of a kit MOSFET line whose parameters
-    are all plain numbers, as an extraction writes them, or None."""
+    """(instance, nets, model, {parameter: number}) of a kit transistor line whose parameters are all plain
+    numbers, as an extraction writes them, or None. A MOSFET has four nets (drain, gate, source, body), a
+    bipolar three (collector, base, emitter)."""
     words = line.split()
-    if len(words) < 6 or words[0][0] not in "xX" or "fet" not in words[5].lower():
+    if not words or words[0][0] not in "xX":
+        return None
+    count = next((count for kind, count in (("fet", 4), ("pnp", 3), ("npn", 3))
+                  if len(words) > count + 1 and kind in words[count + 1].lower()), None)
+    if count is None:
         return None
     parameters = {}
-    for word in words[6:]:
+    for word in words[count + 2:]:
         key, equals, value = word.partition("=")
         if not equals or number(value) is None:
             return None
         parameters[key.lower()] = number(value)
-    return words[0], words[1:5], words[5], parameters
+    return words[0], words[1:count + 1], words[count + 1], parameters
 
 
 def merged_parallel(lines):
     """The lines of a netlist with every set of transistors that sit exactly in parallel written as one instance.
 
-    Transistors are parallel when they have one model, the same gate, body, size and other parameters, and the
-    same two nets at drain and source in either order. The instance keeps the first one's name and orientation
-    and carries mult and m equal to the units it stands for, so its mismatch is one unit's over the square root
-    of their count, as the kit scales it, and its junctions are the sum of theirs. Returns the lines and the
-    number of transistors that were merged away.
+    MOSFETs are parallel when they have one model, the same gate, body, size and other parameters, and the
+    same two nets at drain and source in either order; bipolars when they have one model and the same three
+    nets. The instance keeps the first one's name and orientation and carries mult and m equal to the units it
+    stands for, so its mismatch is one unit's over the square root of their count, as the kit scales it, and
+    its junctions are the sum of theirs. Returns the lines and the number of transistors that were merged away.
     """
     written, groups, merged = [], {}, 0
     for line in lines:
@@ -100,8 +105,13 @@ def merged_parallel(lines):
         if device is None:
             written.append(line)
             continue
-        name, (drain, gate, source, body), model, parameters = device
-        key = (model.lower(), gate.lower(), body.lower(), frozenset((drain.lower(), source.lower())),
+        name, nets, model, parameters = device
+        if len(nets) == 4:
+            drain, gate, source, body = (net.lower() for net in nets)
+            connection = (gate, body, frozenset((drain, source)))
+        else:
+            connection = tuple(net.lower() for net in nets)
+        key = (model.lower(), connection,
                tuple(sorted((k, v) for k, v in parameters.items() if k not in ("ad", "as", "pd", "ps", "mult", "m"))))
         if key in groups:
             groups[key]["members"].append(device)
@@ -111,21 +121,21 @@ def merged_parallel(lines):
         written.append(line)
     for group in groups.values():
         members = group["members"]
-        name, (drain, gate, source, body), model, parameters = members[0]
+        name, nets, model, parameters = members[0]
         if len(members) == 1:
             continue
         units = sum(member[3].get("mult", member[3].get("m", 1.0)) for member in members)
         sums = {}
-        for _, nets, _, values in members:
-            same = nets[0].lower() == drain.lower()
+        for _, others, _, values in members:
+            same = others[0].lower() == nets[0].lower()
             for drain_key, source_key in AREAS.items():
                 near, far = (drain_key, source_key) if same else (source_key, drain_key)
                 sums[drain_key] = sums.get(drain_key, 0.0) + values.get(near, 0.0)
                 sums[source_key] = sums.get(source_key, 0.0) + values.get(far, 0.0)
         fixed = {k: v for k, v in parameters.items() if k not in ("ad", "as", "pd", "ps", "mult", "m")}
+        areas = [f"{k}={sums[k] / units:.12g}" for k in ("ad", "pd", "as", "ps")] if len(nets) == 4 else []
         written[group["position"]] = " ".join(
-            [name, drain, gate, source, body, model]
-            + [f"{k}={sums[k] / units:.12g}" for k in ("ad", "pd", "as", "ps")]
+            [name, *nets, model] + areas
             + [f"{k}={v:.12g}" for k, v in fixed.items()] + [f"mult={units:g}", f"m={units:g}"])
     return written, merged
 
