@@ -17,8 +17,10 @@ tanphi_bias --> transconductors, tanphi_ref     clk --> clkbuf_2 --> clkbuf_8 --
 tanphi_ref  --> DACs
 ```
 
-The whole converter is built on transistors and closed over the corners and the mismatch set, and the mirror
-array with its loads is drawn in Magic, extracted and simulated back inside the converter. The logic beside it
+The whole converter is built on transistors and closed over the corners and the mismatch set. The mirror array
+with its loads, the comparator and the trim reference are drawn in Magic (`doc/layout.rst`), each signed off on
+its own, and every converter bench simulates the extracted array, the eight extracted comparators and the
+extracted reference; the transconductors, DACs and bias are simulated from their schematics. The logic beside it
 (`rtl/`: the encoder and the start-up calibration) runs under cocotb around the phase model (in Icarus for the
 logic bench, in Verilator for the trim bench's 651 calibrations), inside the nominal converter sessions in
 Icarus through ngspice's d_cosim, and through the stock OpenROAD flow on sky130hd. The phase
@@ -93,7 +95,8 @@ in the run above, against 1.0 s).
 ## Tools
 
 The project needs the sign-off command `signoff`, which judges every row of `signoff/tanphi.toml` over the
-corners and the mismatch set, and the drawn array in `signoff/tanphi_array.toml`. Only a run whose last line
+corners and the mismatch set, and each drawn block alone in `signoff/tanphi_array.toml`,
+`signoff/tanphi_comp.toml` and `signoff/tanphi_ref.toml`. Only a run whose last line
 is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`.
 
@@ -109,10 +112,10 @@ with that reason rather than run without the logic.
 
 | Command | What it does |
 |---|---|
-| `make demo` | Sets up, netlists the schematics, draws the array, and runs the whole converter at typical on a 150 mV tone, the nominal session alone: trim search, trip points, 16 settling and 256 tone cycles, with its progress as it runs. It prints the figures and every code, and writes `build/demo/codes.png`, the code against input phase. About 10 CPU-minutes. |
-| `make check` | Sets up, netlists, draws the array, runs the unit tests, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`. This is what CI runs (`.ci/run`). |
-| `make layout` | Draws the mirror array and its loads with `layout/tanphi_array.tcl` into `build/tanphi_array.gds`. |
-| `make layout-figure` | Draws `doc/tanphi_array_layout.png` from the built GDS with KLayout. |
+| `make demo` | Sets up, netlists the schematics, draws the three blocks, and runs the whole converter at typical on a 150 mV tone, the nominal session alone: trim search, trip points, 16 settling and 256 tone cycles, with its progress as it runs. It prints the figures and every code, and writes `build/demo/codes.png`, the code against input phase. About 10 CPU-minutes. |
+| `make check` | Sets up, netlists, draws the three blocks, runs the unit tests, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`. This is what CI runs (`.ci/run`). |
+| `make layout` | Draws the mirror array with its loads, the comparator and the trim reference from `layout/tanphi_array.tcl`, `layout/tanphi_comp.tcl` and `layout/tanphi_ref.tcl` into `build/NAME.gds`, each with its placement listing. |
+| `make layout-figure` | Draws `doc/NAME_layout.png` of each drawn block from its built GDS with KLayout. |
 | `make crossed` | Runs each block's shortest bench at the crossings of process, supply, temperature and R and C (`corners/crossed.toml`); the results are in `doc/crossed_corners.rst`. |
 | `make review-offset` | Plants a 20 mV offset on comparator 3 in a copy of the project and runs the converter bench there. |
 | `make figures` | Draws the datasheet's plots from the conv, model, logic and trim runs of the last `signoff run signoff/tanphi.toml`. |
@@ -127,11 +130,11 @@ with that reason rather than run without the logic.
 | `xschem/` | The six leaf blocks as xschem schematics |
 | `rtl/` | The logic in SystemVerilog: encoder, start-up calibration and their top, `tanphi_digital` |
 | `flow/` | The OpenROAD flow's configuration, constraints, script and timing run for the logic |
-| `spice/tanphi_core.spice` | The converter core above the leaves, with clock buffers and the wire loads outside the drawn array |
-| `layout/` | The Magic script of the drawn array and the script of its picture |
+| `spice/tanphi_core.spice` | The converter core above the leaves, with clock buffers and the wire loads between the blocks |
+| `layout/` | The Magic scripts of the drawn blocks, their shared drawing primitives (`draw.tcl`) and the script of their pictures |
 | `benches/` | ngspice decks, loop benches, the bench circuit of the converter sessions, and the logic's cocotb benches |
 | `src/tanphi/` | Python: decoding, boundaries, ENOB, the trim rule, the phase model, the converter, comparator, DAC, model, trim, logic and flow benches |
 | `tests/` | Unit tests, with their inputs and the planted faults' patches in `tests/cases/` |
 | `signoff/` | Sign-off configurations, the locked limits and the open items |
 | `corners/` | The configuration of the crossed corners, run outside CI |
-| `doc/` | Datasheet, phase model, design review, failures, crossed corners and run times |
+| `doc/` | Datasheet, layout notes, phase model, design review, failures, crossed corners and run times |
