@@ -15,10 +15,10 @@ from .phase import COMPARATORS, MeasurementError
 
 AMPLITUDE = 0.15
 AMPLITUDES = (0.25, 0.4)  # V, the datasheet's other calibration tones, judged apart
-# Own offset at the sign comparators, trip points included, 1 sigma: the larger of I (2.54 mV) and Q (2.35 mV)
-# over the 30 samples of `signoff sim signoff/tanphi.toml dac --corner tt --samples 30 -j 2` (extracted array),
-# rounded up.
-OWN_SIGMA = 2.6e-3
+# Own offset at the sign comparators, trip points included, 1 sigma: the largest of I (2.16 to 2.21 mV) and Q
+# (2.64 to 2.72 mV) over the 30 samples of each corner of the dac bench in the CI run of commit a4bb968 (array,
+# comparators and reference extracted), rounded up.
+OWN_SIGMA = 2.8e-3
 OWN_SHIFTS = [(3, 3), (-3, -3), (3, -3), (-3, 3)]  # in sigma, I and Q
 INJECTED = [(0.020, 0.020), (-0.020, -0.020), (0.020, -0.020), (-0.020, 0.020),
             (0.0131, -0.0074), (-0.0046, 0.0098), (0.0007, -0.0003)]
