@@ -15,12 +15,19 @@ The logic beside the core (``tanphi_digital``, in ``rtl/``) samples the word on 
 into the sector code with single bubbles repaired, and runs the start-up calibration that sets both trim codes.
 It goes through the stock OpenROAD flow on sky130hd.
 
-The array and its loads are drawn (``layout/tanphi_array.tcl``). Every figure below comes from the run that
-``.ci/run`` made in a fresh clone of commit 71259c0, unless it says otherwise. Figures marked extracted come
-from benches that simulate the extracted array with the other blocks from their schematics; figures marked
-schematic come from block benches without the array. Figures marked model come from the phase model, whose
-parameters the model bench takes from the extracted array and the schematic blocks at each corner.
-The run-time notes set the figures of earlier runs beside each other.
+The mirror array with its loads, the comparator and the trim reference are drawn (layout notes). Every figure
+below comes from the run that ``.ci/run`` made in a fresh clone of commit a4bb968, unless it says otherwise.
+Each figure says where it comes from, block by block:
+
+- *extracted*: the array, the eight comparators and the trim reference from their extraction, the
+  transconductors, DACs and bias from their schematics (every converter bench, the startup and the loop
+  benches);
+- *schematic*: block benches that simulate no drawn block (the bias and transconductor benches);
+- *model*: the phase model, whose parameters the model bench takes from the same extracted circuit at each
+  corner.
+
+The figures that moved when the comparator and the reference were drawn are set beside those of the schematic
+blocks at the end of this datasheet, and every row's two figures in the side-by-side table.
 
 Ports
 -----
@@ -48,8 +55,8 @@ Ports
      - Static trim codes, offset binary; a higher code raises I (or Q) by 2.21 mV a code, input-referred
    * - d0 to d7
      - output
-     - Comparator word, valid from 2.8 ns after the rising edge (4.1 ns at ss, 1.62 V, 85 C) to the next
-       rising edge; read on the falling edge
+     - Comparator word, valid from 4.0 ns after the rising edge at the sign-off corners to the next rising edge
+       (comp bench, extracted); read on the falling edge
    * - rst_n
      - logic input
      - Asynchronous reset of the logic, active low; releasing it starts the calibration
@@ -121,7 +128,9 @@ tone:
 
 The calibration's figures come from the logic with the model's words, in Icarus (logic bench) and Verilator
 (trim bench); the DAC table and own offsets in the trim bench come from the transistors at each corner
-(extracted).
+(extracted). The trim bench's figures come from ``signoff sim signoff/tanphi.toml trim`` on commit 056fe82, which
+takes the part's own offset at 2.8 mV sigma (the largest of the dac bench's samples in the CI run of a4bb968,
+rounded up), in place of 2.6 mV in that CI run, where the residual was 1.29, 1.26 and 1.22 mV.
 
 .. list-table::
    :header-rows: 1
@@ -139,19 +148,19 @@ The calibration's figures come from the logic with the model's words, in Icarus 
    * - Residual I and Q offset after trim at 150 mV, worst of 329 cases (trim bench: +-20 mV injected, +-3 sigma
        of own offset, three tones, three start phases, and the tolerance swept in 1 Hz steps)
      - 2 mV
-     - 1.31 mV
-     - 1.31 mV
-     - 1.25 mV
+     - 1.62 mV
+     - 1.57 mV
+     - 1.53 mV
    * - The same on 250 and 400 mV tones, 322 cases with the tolerance swept
      - 2 mV
-     - 1.58 mV
-     - 1.57 mV
-     - 1.58 mV
+     - 1.67 mV
+     - 1.67 mV
+     - 1.59 mV
    * - The 150 mV codes judged at the opposite temperature extreme, same process and supply
      - stretch 2 mV
-     - 1.36 mV
-     - 1.40 mV
-     - 1.22 mV
+     - 1.62 mV
+     - 1.53 mV
+     - 1.58 mV
 
 The logic bench's own cases meet every check: the encoder against the product decode for all 256 words,
 calibration of offsets of both signs, d0 and d4 stuck for the first 10 us, no tone at all, reset in the middle
@@ -175,36 +184,37 @@ corner):
    * - Step, nominal
      - 2.0 to 2.4 mV
      - 2.213 mV
-     - 2.215 mV
-     - 2.211 mV
+     - 2.214 mV
+     - 2.213 mV
    * - Step at -20 C and 85 C, same process and supply
      - 2.0 to 2.4 mV
      - 2.212, 2.212 mV
-     - 2.215, 2.214 mV
-     - 2.210, 2.211 mV
+     - 2.214, 2.213 mV
+     - 2.211, 2.213 mV
    * - Step drift from -20 to 85 C
      - stretch 0.7%
-     - 0.018%
-     - 0.080%
-     - 0.046%
+     - 0.007%
+     - 0.056%
+     - 0.074%
    * - Step spread, sigma over mean, I and Q
      - 1%
-     - 0.76, 0.67%
-     - 0.88, 0.79%
-     - 0.68, 0.59%
+     - 0.59, 0.59%
+     - 0.71, 0.70%
+     - 0.51, 0.51%
    * - Largest code step, mean plus 3 sigma, I and Q
      - 2.8 mV
-     - 2.35, 2.34 mV
-     - 2.37, 2.35 mV
      - 2.33, 2.32 mV
+     - 2.35, 2.34 mV
+     - 2.32, 2.31 mV
    * - Reach left over 20 mV and the own offset, mean less 3 sigma, worst of four
      - 0 mV
-     - 6.62 mV
-     - 6.63 mV
-     - 6.26 mV
+     - 5.42 mV
+     - 5.30 mV
+     - 5.45 mV
 
 The reach is 15.5 steps, about 34.3 mV either way. The part's own offset at the sign comparators, trip
-points included, is 2.35 to 2.55 mV sigma over the 30 samples of each corner (dac bench). The trim bench takes 2.6 mV.
+points included, is 2.16 to 2.72 mV sigma over the 30 samples of each corner (dac bench). The trim bench takes
+2.8 mV.
 
 Performance
 -----------
@@ -226,22 +236,23 @@ Performance
      - 0
    * - Worst boundary error at 150 mV (conv, extracted)
      - 10 deg (stretch 6)
-     - 0.69 deg
-     - 0.71 deg
-     - 0.67 deg
-     - 3.03 deg (ff_hot)
-   * - Boundary shift under 30 mV, 1 ns supply edges, edge swept over the cycle (ripple, extracted)
+     - 0.62 deg
+     - 0.68 deg
+     - 0.64 deg
+     - 4.40 deg (ss_cold)
+   * - Boundary shift under 30 mV, 1 ns supply edges, edge swept over the cycle, worst pair (ripple,
+       extracted)
      - 3 deg
-     - 0.35 deg
-     - 0.075 deg
-     - 0.40 deg
+     - 0.025 deg
+     - 0.025 deg
+     - 0.68 deg
      - not run
    * - Power (conv, 150 mV, extracted)
      - 0.9 mW at tt
-     - 0.614 mW
-     - 0.431 mW
-     - 0.896 mW
-     - 0.41 to 0.91 mW
+     - 0.620 mW
+     - 0.437 mW
+     - 0.905 mW
+     - 0.41 to 0.92 mW
    * - Projection angle error at DC (array, extracted)
      - 1 deg
      - 0.12 deg
@@ -262,9 +273,9 @@ Performance
      -
    * - Common rotation, input to decision (conv, 150 mV, extracted)
      -
-     - 19.0 deg
-     - 20.9 deg
-     - 17.2 deg
+     - 19.2 deg
+     - 21.1 deg
+     - 17.3 deg
      -
    * - Phase ENOB, worst of 150, 250 and 400 mV tones (model)
      - 3.5 bit (stretch 3.8 at tt)
@@ -274,60 +285,62 @@ Performance
      - not run
    * - Model against transistors on the worst boundary error at 150 mV (conv, extracted, and model)
      - 1.5 deg
-     - 0.022 deg
-     - 0.022 deg
-     - 0.002 deg
-     - 0.578 deg (ss_cold)
+     - 0.040 deg
+     - 0.008 deg
+     - 0.003 deg
+     - 0.809 deg (tt)
    * - Input noise, I and Q each, input-referred, 500 Hz to 1 GHz (model bench, ``.noise``, an estimate)
      -
-     - 0.55 mV rms
+     - 0.54 mV rms
      - 0.49 mV rms
-     - 0.61 mV rms
+     - 0.60 mV rms
      -
    * - Comparator noise at the node, each decision, over its integration time (model bench, ``.noise`` of the
        input pair, an estimate)
      -
-     - 0.37 mV rms
      - 0.30 mV rms
-     - 0.45 mV rms
+     - 0.25 mV rms
+     - 0.36 mV rms
      -
    * - Boundary shift at 150 mV for a static 15 mV supply step, node levels and trip points (model)
      -
-     - 0.0002 deg
-     - 0.0006 deg
-     - 0.0002 deg
+     - 0.0004 deg
+     - 0.0007 deg
+     - 0.0004 deg
      -
    * - Phase ENOB on transistors, 256 samples (conv, 150 mV, extracted)
      -
      - 3.99 bit
      - 4.00 bit
-     - 3.99 bit
-     - 3.97 bit (tt)
+     - 3.97 bit
+     - 3.89 bit (ss_cold)
 
 The model's ENOB is taken on 8192 samples of a tone with the input noise above, the measured trip points,
 offsets, gains and weights, the DAC table at the calibrated codes, and the supply ripple of the specification
 on the node levels and the comparators' trip points. Its worst tone is 150 mV at every corner. The transistor
 ENOB is that of the 256 samples of the conv bench's tone, printed for review. Input noise is about 0.2 deg rms
 at 150 mV. The comparators' own noise enters the model as an estimate: ``.noise`` of the input pair at the
-operating point of its integration phase, weighted over the comparator's own integration time (0.56 to
-1.14 ns), 0.30 to 0.45 mV rms at the node, about 0.1 deg at 150 mV. It leaves out the latch, the reset
+operating point of its integration phase, weighted over the comparator's own integration time (0.87 to
+1.73 ns), 0.25 to 0.36 mV rms at the node, about 0.1 deg at 150 mV. It leaves out the latch, the reset
 switches, kT/C noise and the folding of the clocked circuit's noise. The model's static supply term predicts
 boundary shifts under 0.001 deg, while the ripple bench measures 0.023 deg for the ripple's levels alone, its
-own resolution, and up to 0.40 deg with the ripple's edges, which the static term does not cover.
+own resolution, and up to 0.68 deg with the ripple's edges, which the static term does not cover.
 
 The model agreement compares each conv session's transistors with a model built apart from the session's
 trim, with its own DAC table, own offsets and codes from the session's operating points and the session's trip
-points. In one mismatch sample at ss_cold the model picked the other code of a near tie on Q (16 against the
-trim search's 15), which gives the 0.578 deg.
+points. In one mismatch sample at tt the model picked the other code of a near tie on I (14 against the trim
+search's 13, whose residual at P4 is 1.61 mV, near half a step), which gives the 0.809 deg.
 
-Power at ff_hot is close to 0.9 mW. The specification sets power at typical alone, where it is 0.61 mW. The
-bias is close to PTAT, so every branch but the trim reference carries about 45% more at ff_hot than at tt.
+Power at ff_hot is 0.905 mW, over 0.9 mW, and up to 0.920 mW in its mismatch samples. The specification sets
+power at typical alone, where it is 0.620 mW. The bias is close to PTAT, so every branch but the trim reference
+carries about 45% more at ff_hot than at tt.
 
-The crossings of the ranges (``make crossed``, schematic blocks, recorded in the crossed-corner notes) meet
-every block row. At 1.62 V and 85 C the P2 and P6 nodes sit at 0.81 to 0.82 V, where the comparator pair keeps
+The crossings of the ranges (``make crossed``, schematic blocks, recorded in the crossed-corner notes, run
+before the comparator and the reference were drawn) meet every block row. At 1.62 V and 85 C the P2 and P6 nodes sit at 0.81 to 0.82 V, where the comparator pair keeps
 43 mV (ss) and 54 mV (ff) of vgs over vth halfway through integration. Six mismatch samples at ss, 1.62 V,
-85 C (``make crossed-mismatch``, extracted array) gave no code fault, a worst boundary error of 2.83 deg, a model
-agreement within 0.098 deg and reach margins of 4.00 mV at the least.
+85 C (``make crossed-mismatch``, extracted array, schematic comparators and reference) gave no code fault, a
+worst boundary error of 2.83 deg, a model agreement within 0.098 deg and reach margins of 4.00 mV at the least.
+Neither target was rerun with the drawn comparator and reference.
 
 Blocks
 ------
@@ -340,11 +353,12 @@ Blocks
    * - tanphi_bias
      - Weak-inversion beta multiplier, 4.9 uA reference at tt (3.8 to 6.6 uA over corners), loop gain -7.1 dB,
        line sensitivity 0.45 to 0.92 %/V, settles within 1.8 us of the end of a supply ramp with the core's
-       blocks as its load (schematic)
+       blocks as its load (startup bench: bias schematic, reference extracted)
    * - tanphi_ref
-     - Current-mode bandgap reference: the kit's vertical PNPs (1 and 8 units) and res_high_po at the width of
-       the transconductor's degeneration, an lvt NMOS-input OTA loop with 64 to 70 deg of phase margin and 13.8
-       to 15.9 dB of gain margin, and a current-limited start-up; settles within 3.9 us (schematic)
+     - Current-mode bandgap reference: the kit's vertical PNPs (1 and 8 units) and res_high_po 1.41 um wide,
+       the width of the transconductor's degeneration, an lvt NMOS-input OTA loop and a current-limited
+       start-up. Drawn in 177.9 x 152.1 um: the PNPs in a 3 x 3 common centroid, R1A and R1B interleaved about
+       R0, the OTA pair in common centroid (layout notes)
    * - tanphi_gm (two)
      - 33.7 kOhm effective degeneration at tt (29.8 to 37.5 over corners), 1.1 to 2.5% from linear at
        400 mV, own offset 1.47 to 1.51 mV sigma over 30 samples a corner (gm bench, which no row runs, by
@@ -354,20 +368,40 @@ Blocks
        218 x 147 um (32,015 um2), 394 devices in the extraction with the ring dummies
    * - tanphi_comp (eight)
      - Each at its node's common mode: 1.30 V on P0 and P4 and 1.11 V on P2 and P6 at tt (1.19 and 1.03 V at
-       ss_cold); decision on 1 mV within 2.8 ns at the sign-off corners and 4.1 ns at ss, 1.62 V, 85 C
-   * - tanphi_dac (two)
-     - NMOS sink units of three 1/20 um devices in series (about 0.5% sigma a unit), a 24-unit master fed
-       from the reference, step 2.21 mV input-referred
+       ss_cold); decision on 1 mV within 2.7, 4.0 and 2.1 ns at tt, ss_cold and ff_hot, 2.0 to 2.3 uA each
+       (comp bench, extracted). Drawn in 11.0 x 25.5 um about the clock axis, the input pair crossed in common
+       centroid with end dummies (layout notes)
 
 Layout
 ------
 
-.. figure:: tanphi_array_layout.png
+The mirror array with its loads, the comparator and the trim reference are drawn; the layout notes describe
+each drawing and its matching, and hold the pictures. Each drawn block's own row, on its extraction alone:
 
-   The mirror array and its loads as ``make layout`` draws them (``make layout-figure``). The 288 node units
-   sit in common centroid inside a ring of dummy units, with the gate lines and node tracks on straight
-   shielded tracks, and the 16 loads (two 172.77 um strips each) lie side by side above, with a dummy strip at
-   each end.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Projection angle error at 1 MHz, array alone (rotation, ``signoff/tanphi_array.toml``)
+     - 1 deg
+     - 0.132 deg
+     - 0.132 deg
+     - 0.133 deg
+   * - Comparator trip point with nominal devices, larger of rising and falling ramps, VDD less 0.40 to 0.85 V
+       (trip, ``signoff/tanphi_comp.toml``)
+     - 0.5 mV
+     - 0.099 mV
+     - 0.067 mV
+     - 0.128 mV
+   * - Reference loop phase margin, reference alone (ref_loop, ``signoff/tanphi_ref.toml``)
+     - 45 deg
+     - 66.9 deg
+     - 63.5 deg
+     - 69.9 deg
 
 Curves
 ------
@@ -427,11 +461,78 @@ nominal converter sessions (three corners, 150 and 400 mV) the encoder runs in I
 on the comparators' outputs, and its codes agree with the product decode in every sample
 (``encoder_mismatches`` 0). The mismatch sessions, judged on boundaries, power and agreement, run without it.
 
+Drawn comparator and reference against their schematics
+---------------------------------------------------------
+
+The CI run of commit a4bb968 sets every figure beside a ``signoff run`` of commit 81bd05c on the same machine,
+whose comparators and reference were simulated from their schematics (``figures_drawn_blocks.rst``, generated
+by ``tanphi.side_by_side``). Between the two, the reference and the transconductor's degeneration moved to
+res_high_po 1.41 um wide with their resistance kept, and the converter sessions began to simulate exactly
+parallel transistors as one instance each. The figures that moved:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic blocks
+     - Drawn blocks
+     - Why
+   * - Delay of a 1 mV decision, tt, ss_cold, ff_hot (comp)
+     - 1.77, 2.78, 1.39 ns
+     - 2.66, 4.01, 2.12 ns
+     - The drawn comparator carries 5 to 7 fF of wiring on outn, outp, midn and midp (layout notes), which the
+       pair must discharge and the latch regenerate.
+   * - Comparator current at tt (comp); power at tt (conv)
+     - 1.48 uA; 0.614 mW
+     - 2.02 uA; 0.620 mW
+     - The same wiring is charged and discharged every cycle.
+   * - Worst boundary error at 150 mV, nominal (conv)
+     - 0.71 deg (ss_cold)
+     - 0.68 deg (ss_cold)
+     - Trip points in the circuit moved by up to 0.19 mV (comparators 0 and 2 at tt), with the drawn
+       comparators' kick and timing.
+   * - Worst boundary error over the 18 mismatch sessions (conv)
+     - 3.03 deg, mean 2.26 deg
+     - 4.40 deg, mean 2.40 deg
+     - Every sample is a new draw: the extraction and the merged units change how many draws ngspice makes and
+       in what order. The trip points' spread over the sessions went from 1.84 to 2.05 mV rms. The pair's
+       2.5 um fingers take about 7% more threshold mismatch in the kit than one 10 um device.
+   * - Boundary shift under the supply ripple, worst pair (ripple)
+     - 0.40 deg (ff_hot)
+     - 0.68 deg (ff_hot)
+     - The shift is a jump of the flip by steps of the bench's 0.047 deg grid where one swept edge lands inside
+       a decision. We attribute the larger jump at ff_hot to the slower decision; at tt and ss_cold every pair
+       now reads the bench's resolution.
+   * - Model agreement over the mismatch sessions (conv)
+     - 0.578 deg (ss_cold)
+     - 0.809 deg (tt)
+     - A near tie of the trim code in a new draw (above).
+   * - Comparator pair's headroom at ss_cold (headroom)
+     - 63.2 mV
+     - 69.4 mV
+     - The drawn pair integrates longer (its drains fall to VDD/2 in 2.10 ns against 1.50 ns), and the bench now
+       reads vgs at the fingers' terminals (63.4 mV on the schematic).
+   * - Comparator noise estimate at tt (model)
+     - 0.37 mV rms
+     - 0.30 mV rms
+     - Its integration time grew from 0.56 to 1.04 ns at P0.
+   * - Reference loop phase margin at ss_cold (ref_loop)
+     - 64.0 deg
+     - 63.5 deg
+     - 904 fF of wiring on vgp beside its 20.4 pF of gates.
+   * - Trim reach left, worst of four (dac)
+     - 6.26 mV
+     - 5.30 mV
+     - New draws: the own offset's spread on Q went from 2.31 to 2.41 mV sigma to 2.64 to 2.72 mV.
+
 Not characterised
 -----------------
 
 - The comparators' latch, reset and kT/C noise and the folding of their clocked noise (the model's comparator
   noise is the input pair's over its integration time, an estimate).
 - Mismatch in the model bench and the trim bench, which run at the nominal circuit of each corner. The trim
-  bench covers the own offset at +-3 sigma (2.6 mV) instead.
-- The comparators and the trim reference are simulated from their schematics; only the array is drawn.
+  bench covers the own offset at +-3 sigma (2.8 mV) instead.
+- The transconductors, the DACs and the bias are simulated from their schematics with estimated wire loads;
+  only the array, the comparators and the trim reference are drawn.
+- The crossed corners and the six mismatch samples at 1.62 V and 85 C with the comparator and the reference
+  drawn: their last runs had both from schematics.

@@ -86,8 +86,10 @@ First review
        encoder co-simulated in the tone (W5) the tt session took 1.26 s and the others 1.06 to 1.61 s (CI run
        of commit a9fe081). On a machine of the same kind that runs it about 1.7 times slower, ``.ci/run`` took
        114.7 minutes and 807 CPU-minutes at commit 663c04c and 63.3 minutes and 467 CPU-minutes at commit
-       54074ae, the tt tone 2.105 and 1.935 s a cycle (run-time notes), so the open item ``conv_cpu_budget``
-       stays.
+       54074ae, the tt tone 2.105 and 1.935 s a cycle (run-time notes). Seconds do not carry between machines,
+       so the budget is taken as a ratio, 0.794 of commit a9fe081's tt tone, and measured side by side on one
+       machine: commit a4bb968 took 0.528 of it (0.324 against 0.614 s, run-time notes), and the open item
+       ``conv_cpu_budget`` is closed.
    * - DR9
      - The input network, gate lines and node poles turn the phase by about 15 deg, so codes compared with
        the raw input phase are a sector off.
@@ -337,7 +339,7 @@ Findings of this work
      - ``set xtrtol=7`` before the tone keeps its own tolerance. The co-simulation still costs about 60% a
        time point.
      - conv at tt (``signoff sim``): 0.83 s a cycle without the logic, 1.56 s with it at trtol 1, 1.33 s with
-       xtrtol. Open item ``conv_cpu_budget``.
+       xtrtol. Open item ``conv_cpu_budget``, closed at commit a4bb968 (DR8).
    * - W6
      - The extracted array's 72 ring dummies, each with all four terminals on VSS, were evaluated at every
        time point of every converter session, 10% of the converter's devices.

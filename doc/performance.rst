@@ -8,6 +8,79 @@ Python benches) unless a section says otherwise. A run that shares the machine w
 session about 1.7 times slower than the machine of the later sections (runs up to commit a9fe081); times are
 compared within a section, not across.
 
+Sign-off with the comparator and the reference drawn
+----------------------------------------------------
+
+``.ci/run`` of commit a4bb968, which simulates the eight extracted comparators and the extracted trim reference
+in every converter bench and adds the comparator's and the reference's own configurations, took 32.1 minutes
+of wall time and 165.9 CPU-minutes (``/usr/bin/time``) in a fresh clone with an empty HOME, on 8 cores of an AMD
+EPYC (this machine is of another kind than the Intel Xeon machines of the sections below, so its minutes are
+not compared with theirs). All four configurations ended in ``SIGNOFF PASS``. For about its last ten minutes
+the machine also ran the trim bench on three cores. The run's phases:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Checks
+     - Wall time
+   * - ``signoff/tanphi.toml``
+     - spec, then its three faults
+     - 944 s and 178 s
+   * - ``signoff/tanphi_array.toml``
+     - DRC, LVS, extraction, rotation, fault
+     - about 40 s
+   * - ``signoff/tanphi_comp.toml``
+     - DRC, LVS, extraction, trip, fault (trip again at every corner)
+     - 391 s and 345 s
+   * - ``signoff/tanphi_ref.toml``
+     - DRC, LVS, extraction, ref_loop, fault
+     - about 45 s
+
+The trip bench is the comparator configuration's whole cost: ten node levels with a coarse and a fine ramp
+each, one ngspice run a corner of about 4.7 CPU-minutes, which the planted fault repeats.
+
+The converter sessions simulate exactly parallel transistors as one instance each (the failure notes and the
+design review's RV5). On the same machine, conv alone at tt and 150 mV on the extracted array took 0.561 s of
+CPU a tone cycle without the merge and 0.314 s with it, with the same trip points and boundaries; with the
+comparators and the reference drawn as well it took 0.440 s (``signoff sim``, commits 759efb6 and 86f3f53,
+two or three runs at once). The CPU that the benches print, summed over their runs, against a
+``signoff run --only spec`` of commit 81bd05c on the same machine (four runs at once, with other work beside
+it):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - 81bd05c
+     - a4bb968
+   * - conv (24 sessions)
+     - 92.9 CPU-min
+     - 58.9 CPU-min
+   * - ripple
+     - 25.2
+     - 19.6
+   * - dac
+     - 21.9
+     - 17.5
+   * - trim
+     - 5.4
+     - 6.4
+   * - model
+     - 3.9
+     - 2.6
+   * - comp
+     - 1.5
+     - 2.9
+
+The tt session's tone took 0.365 s a cycle in the CI run of a4bb968 and 0.648 s in the run of 81bd05c (0.540 s in
+an earlier run of that commit with six runs at once). The budget of the conv bench's tone,
+1.0 s of CPU a cycle at tt (design review DR8 and FC5), was set in seconds on another machine, where the CI run of
+commit a9fe081 took 1.26 s. Seconds do not carry between machines, so the budget is taken as that ratio, 0.794
+of commit a9fe081's tone, measured side by side: with both sessions run at once on this machine (``signoff sim``
+conv at tt and 150 mV, encoder in Icarus in both), commit a9fe081 took 0.614 s a cycle and commit a4bb968
+0.324 s, 0.528 of it, so the budget is met and the open item ``conv_cpu_budget`` is closed.
+
 Sign-off with the specification closed
 --------------------------------------
 

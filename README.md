@@ -28,28 +28,32 @@ model takes its parameters from transistor simulations of each corner (`doc/mode
 
 ## Results
 
-Figures from the `signoff run` of each configuration that `.ci/run` made in a fresh clone of commit
-71259c0 (62.1 minutes on 8 cores; `doc/performance.rst` keeps the run times of earlier commits). The converter benches (conv, ripple, dac, comp, array, headroom, model,
-trim) simulate the extracted array with the other blocks from their schematics; the block benches (bias,
-startup, ref_loop) are schematic alone. Limits are the specification's.
+Figures from the `signoff run` of each configuration that `.ci/run` made in a fresh clone of commit a4bb968
+(32.1 minutes on 8 cores of an AMD EPYC; `doc/performance.rst` keeps the run times). In the Source column,
+*extracted* means that the bench simulates the extracted array, the eight extracted comparators and the
+extracted trim reference, with the transconductors, DACs and bias from their schematics; *schematic* means a
+block bench with no drawn block in it. The trim bench's residuals come from `signoff sim` of the trim bench on
+commit 056fe82, which takes the part's own offset at 2.8 mV sigma. Limits are the specification's.
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
-| function_typical: code faults at typical, 150 and 400 mV | 0 | 0 | tt | extracted array, encoder in Icarus |
-| function_corners: code faults at every corner, 150 and 400 mV | 0 | 0 | every corner | extracted array, encoder in Icarus |
-| boundary_error: worst boundary error at 150 mV | 10 deg | 0.713 deg | ss_cold | extracted array |
-| boundary_error_mismatch: the same over 6 fixed-seed samples a corner | 10 deg | 3.030 deg | ff_hot, sample 3 | extracted array |
-| boundary_error_stretch (gates nothing) | 6 deg | 3.030 deg | ff_hot, sample 3 | extracted array |
-| ripple_shift: boundary shift under a 30 mV, 1 ns-edge supply ripple (comparators 0 and 4) | 3 deg | 0.398 deg | ff_hot | extracted array |
-| residual_offset: I and Q offset after trim of +-20 mV, 329 cases at 150 mV | 2 mV | 1.31 mV | tt | model with the logic, DAC table extracted |
+| function_typical: code faults at typical, 150 and 400 mV | 0 | 0 | tt | extracted, encoder in Icarus |
+| function_corners: code faults at every corner, 150 and 400 mV | 0 | 0 | every corner | extracted, encoder in Icarus |
+| boundary_error: worst boundary error at 150 mV | 10 deg | 0.679 deg | ss_cold | extracted |
+| boundary_error_mismatch: the same over 6 fixed-seed samples a corner | 10 deg | 4.396 deg | ss_cold, sample 4 | extracted |
+| boundary_error_stretch (gates nothing) | 6 deg | 4.396 deg | ss_cold, sample 4 | extracted |
+| ripple_shift: boundary shift under a 30 mV, 1 ns-edge supply ripple (comparators 0 and 4) | 3 deg | 0.680 deg | ff_hot | extracted |
+| residual_offset: I and Q offset after trim of +-20 mV, 329 cases at 150 mV | 2 mV | 1.62 mV | tt | model with the logic, DAC table extracted |
 | calibration_time on the slowest allowed 150 mV tone | 3 ms | 2.578 ms | tt | logic bench |
-| enob: phase ENOB, 150 to 400 mV | 3.5 bit | 3.996 bit | tt, 150 mV | model |
+| enob: phase ENOB, 150 to 400 mV | 3.5 bit | 3.996 bit | ff_hot, 150 mV | model |
 | enob_stretch (gates nothing) | 3.8 bit at tt | 3.996 bit | tt | model |
-| power at typical | 0.9 mW | 0.614 mW | tt | extracted array |
-| model_agreement: model against transistors on the worst boundary error | 1.5 deg | 0.022 deg | tt | model and extracted array |
-| array_angle: projection angle error, DC | 1 deg | 0.120 deg | every corner | extracted array |
-| array_angle_drawn: projection angle error at 1 MHz, array alone (`signoff/tanphi_array.toml`) | 1 deg | 0.133 deg | ff_hot | extracted |
-| bias_startup: settling after the end of a 1 us or 1 ms ramp | 10 us | 1.78 us | tt | schematic |
+| power at typical | 0.9 mW | 0.620 mW | tt | extracted |
+| model_agreement: model against transistors on the worst boundary error | 1.5 deg | 0.040 deg | tt | model and extracted |
+| array_angle: projection angle error, DC | 1 deg | 0.120 deg | every corner | extracted |
+| array_angle_drawn: projection angle error at 1 MHz, array alone (`signoff/tanphi_array.toml`) | 1 deg | 0.133 deg | ff_hot | extracted array |
+| trip_offset_drawn: comparator trip point, nominal devices, VDD less 0.40 to 0.85 V (`signoff/tanphi_comp.toml`) | 0.5 mV | 0.128 mV | ff_hot | extracted comparator |
+| ref_phase_margin_drawn: reference loop, alone (`signoff/tanphi_ref.toml`) | 45 deg | 63.5 deg | ss_cold | extracted reference |
+| bias_startup: settling after the end of a 1 us or 1 ms ramp | 10 us | 1.77 us | tt | extracted reference, schematic bias |
 | bias_loop_stability: peak loop gain | -3 dB | -7.09 dB | ff_hot | schematic |
 | logic_bench: failed checks of the cocotb bench | 0 | 0 | | logic bench |
 | logic_reset: unknown outputs after reset | 0 | 0 | | Icarus |
@@ -57,40 +61,48 @@ startup, ref_loop) are schematic alone. Limits are the specification's.
 | flow_setup_slack at 8 MHz, 5% derate | 0 ns | 40.656 ns | slow view | OpenROAD flow, own STA |
 | flow_hold_slack, 5% derate | 0 ns | 0.178 ns | fast view | OpenROAD flow, own STA |
 
-Both configurations end in `SIGNOFF PASS`: every row of `signoff/tanphi.toml` is met and its three planted
-faults (a swapped OTA in the trim reference, a missing strip of a transconductor's folding resistor, caught by
-gm_offset, a reversed Q decision in the calibration) are caught, and the drawn array has zero DRC errors in the kit's KLayout deck
-and in Magic's full rules, an LVS match, and its planted layout fault caught.
+All four configurations end in `SIGNOFF PASS`. Every row of `signoff/tanphi.toml` is met and its three planted
+faults are caught: the OTA pair's gate lines crossed in the drawn trim reference (row ref_started), a missing
+strip of a transconductor's folding resistor (gm_offset) and a reversed Q decision in the calibration
+(logic_bench). Each drawn block has zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS
+match, its row met at every corner and its planted layout fault caught: a drain on the neighbouring node's
+track in the array (LVS), a 2.24 um spur of metal2 on one latch output of the comparator (trip_offset_drawn,
+1.08 mV at tt) and the crossed gate lines in the reference (LVS).
 
 The project's own rows, from the same run:
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
-| ripple_shift_pairs: the same shift for comparators 1 to 3 and 5 to 7 | 3 deg | 0.352 deg | tt, pair 3 | extracted array |
-| model_agreement_mismatch: the model's agreement in every mismatch session | 1.5 deg | 0.578 deg | ss_cold, sample 2 | model and extracted array |
-| residual_offset_amplitudes: residual after trim on 250 and 400 mV tones, tolerance swept | 2 mV | 1.58 mV | tt | model with the logic, DAC table extracted |
-| residual_drift (stretch): calibrated codes judged at the opposite temperature | 2 mV | 1.40 mV | ss_cold | model with the logic, DAC table extracted |
-| trim_step: DAC step, input-referred | 2.0 to 2.4 mV | 2.211 to 2.215 mV | every corner | extracted array |
-| trim_step_temperature: the same at -20 and 85 C | 2.0 to 2.4 mV | 2.210 to 2.215 mV | every corner | extracted array |
-| trim_step_spread_i, _q: sigma over mean, 30 samples | 1 % | 0.88 % | ss_cold, I | extracted array |
-| trim_step_max_i, _q: largest code step, mean plus 3 sigma | 2.8 mV | 2.371 mV | ss_cold, I | extracted array |
-| trim_reach_i_pos, _neg, _q_pos, _neg: reach less 20 mV less own offset, mean less 3 sigma | 0 mV | 6.26 mV | ff_hot, Q | extracted array |
-| trim_step_drift (stretch): step change from -20 to 85 C | 0.7 % | 0.080 % | ss_cold | extracted array |
-| comparator_holds: q or qb moving during reset, every comparator at its node's level | 0 | 0 | every corner | extracted array |
-| comparator_decides: 1 mV and 500 mV decisions read wrong | 0 | 0 | every corner | extracted array |
-| headroom: least device margin at 400 mV (comparator pair: vgs - vth halfway through integration) | 0 mV | 63.2 mV | ss_cold | extracted array |
+| ripple_shift_pairs: the same shift for comparators 1 to 3 and 5 to 7 | 3 deg | 0.492 deg | ff_hot, pair 1 | extracted |
+| model_agreement_mismatch: the model's agreement in every mismatch session | 1.5 deg | 0.809 deg | tt, sample 4 | model and extracted |
+| residual_offset_amplitudes: residual after trim on 250 and 400 mV tones, tolerance swept | 2 mV | 1.67 mV | tt | model with the logic, DAC table extracted |
+| residual_drift (stretch): calibrated codes judged at the opposite temperature | 2 mV | 1.62 mV | tt | model with the logic, DAC table extracted |
+| trim_step: DAC step, input-referred | 2.0 to 2.4 mV | 2.212 to 2.214 mV | every corner | extracted |
+| trim_step_temperature: the same at -20 and 85 C | 2.0 to 2.4 mV | 2.211 to 2.214 mV | every corner | extracted |
+| trim_step_spread_i, _q: sigma over mean, 30 samples | 1 % | 0.71 % | ss_cold, I | extracted |
+| trim_step_max_i, _q: largest code step, mean plus 3 sigma | 2.8 mV | 2.345 mV | ss_cold, I | extracted |
+| trim_reach_i_pos, _neg, _q_pos, _neg: reach less 20 mV less own offset, mean less 3 sigma | 0 mV | 5.30 mV | ss_cold, Q | extracted |
+| trim_step_drift (stretch): step change from -20 to 85 C | 0.7 % | 0.074 % | ff_hot | extracted |
+| comparator_holds: q or qb moving during reset, every comparator at its node's level | 0 | 0 | every corner | extracted |
+| comparator_decides: 1 mV and 500 mV decisions read wrong | 0 | 0 | every corner | extracted |
+| headroom: least device margin at 400 mV (comparator pair: vgs - vth halfway through integration) | 0 mV | 69.4 mV | ss_cold | extracted |
 | gm_offset: transconductor input offset, I and Q | 1 mV | under 1e-8 mV | every corner | schematic |
-| bias_started: current after each ramp against the conducting point | 10 % | 0.0001 % | ss_cold | schematic |
-| bias_reference: conducting reference current | 2.5 uA | 3.83 uA | ss_cold | schematic |
+| bias_started: current after each ramp against the conducting point | 10 % | 0.0001 % | ss_cold | extracted reference, schematic bias |
+| bias_reference: conducting reference current | 2.5 uA | 3.83 uA | ss_cold | extracted reference, schematic bias |
 | bias_line: output current against supply | 5 %/V | 0.92 %/V | ss_cold | schematic |
-| ref_startup, ref_started: trim reference after each ramp | 10 us, 10 % | 3.87 us, 0.0003 % | ss_cold | schematic |
-| ref_loop_phase_margin, ref_loop_gain_margin | 45 deg, 10 dB | 64.0 deg, 13.8 dB | ss_cold | schematic |
-| trim_polarity: trim codes ending on a rail | 0 | 0 | every corner | extracted array |
+| ref_startup, ref_started: trim reference after each ramp | 10 us, 10 % | 3.93 us, 0.0003 % | ss_cold | extracted reference |
+| ref_loop_phase_margin, ref_loop_gain_margin | 45 deg, 10 dB | 63.5 deg, 13.8 dB | ss_cold | extracted reference |
+| trim_polarity: trim codes ending on a rail | 0 | 0 | every corner | extracted |
 
-`signoff/pending` lists the comparator and the trim reference, which are not drawn yet, so their locked rows
-(`trip_offset_drawn`, `ref_phase_margin_drawn`) wait with their layout scripts. It also lists one item of the
-project's own, which no row judges: a conv session's tone costs more CPU than its budget (1.68 s a cycle at tt
-in the run above, against 1.0 s).
+Against a `signoff run` of commit 81bd05c on the same machine, with the comparator and the reference from their
+schematics, the drawn comparators decide more slowly (a 1 mV decision in 4.0 against 2.8 ns at ss_cold) and
+draw more current (power 0.620 against 0.614 mW at tt), and every mismatch sample is a new draw, which moved the
+worst boundary error over the set from 3.03 to 4.40 deg. The datasheet explains each figure that moved, and
+`doc/figures_drawn_blocks.rst` sets every row's two figures side by side.
+
+`signoff/pending` holds no open item. The conv bench's CPU budget, 1.0 s a tone cycle at tt where commit
+a9fe081 took 1.26 s, is met as that ratio: run side by side on one machine, the tt tone of commit a4bb968 took
+0.528 of commit a9fe081's (`doc/performance.rst`).
 
 ## Tools
 
@@ -119,7 +131,7 @@ with that reason rather than run without the logic.
 | `make crossed` | Runs each block's shortest bench at the crossings of process, supply, temperature and R and C (`corners/crossed.toml`); the results are in `doc/crossed_corners.rst`. |
 | `make review-offset` | Plants a 20 mV offset on comparator 3 in a copy of the project and runs the converter bench there. |
 | `make figures` | Draws the datasheet's plots from the conv, model, logic and trim runs of the last `signoff run signoff/tanphi.toml`. |
-| `python3 -m tanphi.side_by_side` | Writes every row's figure from two sign-off runs side by side as a table (`doc/figures_side_by_side.rst`). |
+| `python3 -m tanphi.side_by_side` | Writes every row's figure from two sign-off runs side by side as a table (`doc/figures_side_by_side.rst`, `doc/figures_drawn_blocks.rst`). |
 | `make flow` | Takes the logic (`rtl/`) through the stock OpenROAD flow on sky130hd into `build/flow`, then times it at the slow and fast views with a 5% derate. |
 | `make tone-scan` | Scans the calibration's count error against tone frequency with the model (`doc/tone_scan.rst`). |
 
