@@ -76,7 +76,7 @@ demo: setup netlist layout
 	@test -s $(DEMO_RUN)/summary.txt || { echo "the conv session wrote no summary: see $(DEMO_RUN)/command.log"; exit 1; }
 	cat $(DEMO_RUN)/summary.txt
 	$(PYTHON) -m tanphi.plot $(DEMO_RUN)/tone.txt build/demo/codes.png \
-	  --title "conv bench, tt, 150 mV, extracted array" --label "extracted array (tt)"
+	  --title "conv bench, tt, 150 mV, extracted blocks" --label "extracted blocks (tt)"
 	@echo "plot: build/demo/codes.png"
 
 # REVIEW RUNS
@@ -106,9 +106,9 @@ RUN := build/signoff/tanphi/spec/conv
 BENCHES := $(RUN:%/conv=%)
 figures:
 	$(PYTHON) -m tanphi.plot $(RUN)/tt_amp_0.15/tone.txt doc/codes.png \
-	  --title "conv bench, tt, 150 mV, extracted array (signoff run)" --label "extracted array (tt)" > /dev/null
+	  --title "conv bench, tt, 150 mV, extracted blocks (signoff run)" --label "extracted blocks (tt)" > /dev/null
 	$(PYTHON) -m tanphi.figures doc/boundaries.png \
-	  --title "Boundary error at 150 mV, extracted array (signoff run)" \
+	  --title "Boundary error at 150 mV, extracted blocks (signoff run)" \
 	  $(foreach corner,tt ss_cold ff_hot,"$(corner)=$(RUN)/$(corner)_amp_0.15/summary.txt") \
 	  $(foreach corner,tt ss_cold ff_hot,$(foreach n,1 2 3 4 5 6,"$(corner) s$(n)=$(RUN)/$(corner)_amp_0.15_sample_$(n)/summary.txt"))
 	$(PYTHON) -m tanphi.curves enob doc/enob.png --title "Phase ENOB against amplitude (model, parameters from signoff run)" \

@@ -408,27 +408,27 @@ Curves
 
 .. figure:: codes.png
 
-   Code against input phase less the common rotation, 256 samples of a 150 mV tone at tt (conv bench, CI run,
-   extracted array).
+   Code against input phase less the common rotation, 256 samples of a 150 mV tone at tt (conv bench, CI run
+   of a4bb968, extracted).
 
 .. figure:: boundaries.png
 
    Error of each of the 16 boundaries at 150 mV after removing the common rotation, nominal and six mismatch
-   samples at each corner (conv bench, CI run, extracted array).
+   samples at each corner (conv bench, CI run of a4bb968, extracted).
 
 .. figure:: enob.png
 
    Phase ENOB against tone amplitude at each corner, the specification's range shaded (model, with the
-   parameters of the model bench in the CI run).
+   parameters of the model bench in the CI run of a4bb968).
 
 .. figure:: calibration.png
 
-   Trim codes after reset on a 150 mV tone with 20 mV injected on I and Q (logic bench, CI run).
+   Trim codes after reset on a 150 mV tone with 20 mV injected on I and Q (logic bench, CI run of a4bb968).
 
 .. figure:: residual.png
 
-   Residual offset after trim against the injected offset, 651 cases at each corner (trim bench, CI run:
-   model with the logic, DAC tables from the extracted circuit).
+   Residual offset after trim against the injected offset, 651 cases at each corner (trim bench, ``signoff
+   sim`` of 056fe82: model with the logic, DAC tables from the extracted circuit).
 
 Logic
 -----
